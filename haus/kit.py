@@ -103,3 +103,51 @@ def gate_cap(kit=None):
     if not match:
         raise KitError(f"{path}: no parameter sw_tox_lv_nom")
     return EPSILON_OX / float(match.group(1)) * 1e-12     # F/um2
+
+
+# ----------------------------------------------------------------------
+# Corner sections of the model library
+# ----------------------------------------------------------------------
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("nom", "high", "low")
+
+
+def _section(path, name):
+    text = _read(path)
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise KitError(f"{path}: no section {name}")
+    for line in match.group(1).splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def corner_models(process, passives="nom", mismatch=False, kit=None):
+    """Model cards of a process corner with its passives, as whole-path lines.
+
+    The kit pairs its passive corners only with typical transistors, so the
+    passive parameter files of the process section are swapped here.
+    """
+    if process not in PROCESSES:
+        raise KitError(f"no process corner {process!r}, expected one of {', '.join(PROCESSES)}")
+    if passives not in PASSIVES:
+        raise KitError(f"no passive set {passives!r}, expected one of {', '.join(PASSIVES)}")
+    section = process + ("_mm" if mismatch else "")
+    lines = list(_section(model_library(kit), section))
+    text = "\n".join(lines)
+    for part in ("res_nom", "cap_nom", "res_typical__cap_typical"):
+        if part not in text:
+            raise KitError(f"section {section} of the model library names no {part}")
+    if passives != "nom":
+        text = (text.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+                .replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}"))
+    for line in text.splitlines():
+        if line.startswith(".include ") and not Path(line.split(None, 1)[1]).is_file():
+            raise KitError(f"{line.split(None, 1)[1]}: kit model file missing")
+    return text.splitlines()
