@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import os
 import sys
 
 from . import emit, kit, matching, spec
@@ -42,6 +43,24 @@ def _check_layout(args):
     return 0
 
 
+def _tables(args):
+    from . import gmid, ngspice
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    command = (f"haus tables --out {args.out} --jobs {jobs} --limits {args.limits} "
+               f"--width {args.width:g}")
+    try:
+        corners = gmid.table_corners(args.limits)
+        written, elapsed = gmid.build(args.out, corners, jobs=jobs, width=args.width,
+                                      command=command)
+    except (gmid.TableError, ngspice.SimulationError) as error:
+        print(f"haus: {error}", file=sys.stderr)
+        return 2
+    size = sum(path.stat().st_size for path in written)
+    print(f"tables: {len(written)} ngspice runs, {elapsed:.1f} s of sweeps on {jobs} cores, "
+          f"{size / 1e6:.1f} MB written to {args.out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="haus", description="Hand Analysis Up to Silicon")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -63,6 +82,15 @@ def main(argv=None):
     command.add_argument("gds")
     command.add_argument("--spec", default="specs/membrane.toml")
     command.set_defaults(run=_check_layout)
+
+    command = commands.add_parser("tables", help="gm/ID tables of nfet_01v8 and pfet_01v8")
+    command.add_argument("--out", default="build/tables")
+    command.add_argument("--jobs", type=int, default=None,
+                         help="ngspice runs at a time, by default the cores available")
+    command.add_argument("--limits", default="signoff/membrane.limits.toml",
+                         help="locked limits file that gives the corners")
+    command.add_argument("--width", type=float, default=2.0, help="reference width in um")
+    command.set_defaults(run=_tables)
 
     args = parser.parse_args(argv)
     try:

@@ -123,6 +123,6 @@ def run(deck, folder, name="deck.spice"):
 def run_many(jobs, workers=None):
     """Run (deck, folder) pairs over the cores, one thread each; returns the logs in order."""
     jobs = list(jobs)
-    workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
+    workers = workers or min(len(jobs), len(os.sched_getaffinity(0))) or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: run(*job), jobs))

@@ -46,6 +46,16 @@ SCHEMA = {
     "capacitor.switch_length":      (float, 0.15,   10.0),
     "capacitor.aspect":             (float, 0.1,    10.0),
     "capacitor.grid":               (float, 0.005,  1.0),
+    "ota.settling_error":           (float, 1e-6,   2e-3),
+    "ota.input_gm_id_max":          (float, 4.0,    16.0),
+    "ota.input_width_min":          (float, 1.68,   100.0),
+    "ota.output_gm_id":             (float, 18.0,   28.0),
+    "ota.tail_gm_id":               (float, 4.0,    24.0),
+    "ota.gain_min_db":              (float, 60.0,   120.0),
+    "ota.phase_margin_min":         (float, 45.0,   89.0),
+    "ota.gain_margin_db":           (float, 0.0,    20.0),
+    "ota.cascode_margin":           (float, 0.0,    0.3),
+    "ota.finger_max":               (float, 0.42,   20.0),
 }
 
 # Orderings between keys: (lower, upper, strict)

@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------
+# test_ota.py  Sizing and predictions of the OTA
+# ----------------------------------------------------------------------
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from haus import matching, ota, size, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+
+
+# ----------------------------------------------------------------------
+# Drawn devices
+# ----------------------------------------------------------------------
+
+def test_fingers_and_the_least_width():
+    assert ota.drawn("in", 0.84, 6, 4.0, even=True) == ota.Group("in", 0.84, 6, 2)
+    assert ota.drawn("in", 0.83, 6, 4.0, even=True).nf == 1
+    assert ota.drawn("psrc", 10.0, 1, 4.0) == ota.Group("psrc", 9.99, 1, 3)
+    assert ota.drawn("nbias", 0.42, 2, 4.0).w == 0.42
+    with pytest.raises(ota.SizingError, match="nbias: a finger of 0.415 um is below"):
+        ota.drawn("nbias", 0.415, 2, 4.0)
+
+
+def test_scaling_keeps_the_reference():
+    groups = {"nref": ota.Group("nref", 4.0, 3, 1), "tail": ota.Group("tail", 2.0, 3, 1),
+              "in": ota.Group("in", 2.0, 6, 2)}
+    scaled = ota.scaled(groups, 1.5)
+    assert scaled["nref"] == groups["nref"]
+    assert scaled["tail"].w == 3.0 and scaled["in"].w == 3.0 and scaled["in"].nf == 2
+
+
+# ----------------------------------------------------------------------
+# Feedback networks and settling, against hand calculations
+# ----------------------------------------------------------------------
+
+LOADS = ota.Loads(c=320e-15, c1=40e-15, cl=40e-15, cload=100e-15)
+
+
+def test_phase_networks():
+    beta, load = LOADS.phase2(c_vg=20e-15, c_out=10e-15)
+    assert beta == pytest.approx(320 / 420)
+    assert load == pytest.approx(110e-15 + 320e-15 * 100e-15 / 420e-15)
+    beta, load = LOADS.phase1(c_vg=20e-15, c_out=10e-15)
+    assert beta == pytest.approx(320 / 340)
+    assert load == pytest.approx(150e-15 + 320e-15 * 20e-15 / 340e-15)
+
+
+def rules(**changes):
+    values = dict(window=470e-9, step=0.1, settling_error=5e-4, input_gm_id=16,
+                  input_width_min=1.68, output_gm_id=18, output_gm_id_min=18, tail_gm_id=16,
+                  phase_margin_min=60, gain_min_db=60, gain_margin_db=3, cascode_margin=0.1,
+                  finger_max=4.0, vout_min=0.4, vout_max=1.4)
+    values.update(changes)
+    return ota.Rules(**values)
+
+
+def test_required_gm_without_slewing():
+    # ln(2000) C / (beta T)
+    assert ota.required_gm(rules(), 0.5, 100e-15) == pytest.approx(
+        math.log(2000) * 100e-15 / (0.5 * 470e-9))
+
+
+def test_required_gm_with_slewing():
+    # the pair is linear below 2/(16 * 0.5) = 0.25 V at the output
+    expected = ((0.5 - 0.25) * 16 / 2 + math.log(0.25 / (5e-4 * 0.5)) / 0.5) * 100e-15 / 470e-9
+    assert ota.required_gm(rules(step=0.5), 0.5, 100e-15) == pytest.approx(expected)
+
+
+def test_single_pole_loop():
+    frequencies = np.logspace(0, 10, 2001)
+    ratio = 1e4 / (1 + 1j * frequencies / 100.0)
+    ugf, margin = ota.crossover(frequencies, ratio)
+    assert ugf == pytest.approx(1e6, rel=1e-3)
+    assert margin == pytest.approx(90, abs=0.1)
+
+
+def test_two_pole_loop():
+    frequencies = np.logspace(0, 10, 2001)
+    ratio = 1e4 / ((1 + 1j * frequencies / 100.0) * (1 + 1j * frequencies / 1e6))
+    ugf, margin = ota.crossover(frequencies, ratio)
+    # |T| = 1 where f^2 (1 + f^2/1e12) = 1e12, so f = 786 kHz and 90 - atan(0.786)
+    assert ugf == pytest.approx(786151, rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.786151)), abs=0.2)
+
+
+def test_positive_feedback_is_refused():
+    frequencies = np.logspace(0, 10, 2001)
+    with pytest.raises(ota.SizingError, match="not negative feedback"):
+        ota.crossover(frequencies, -1e4 / (1 + 1j * frequencies / 100.0))
+
+
+def test_no_or_two_crossings_are_refused():
+    frequencies = np.logspace(0, 10, 2001)
+    with pytest.raises(ota.SizingError, match="crosses 1 0 times"):
+        ota.crossover(frequencies, 1e4 / (1 + 1j * frequencies / 1e12))
+    # a resonance of Q = 20 at 3 MHz lifts the gain above 1 again past the first crossing
+    resonance = 1 / (1 + 1j * frequencies / (20 * 3e6) - (frequencies / 3e6) ** 2)
+    with pytest.raises(ota.SizingError, match="crosses 1 3 times"):
+        ota.crossover(frequencies, resonance * 1e4 / (1 + 1j * frequencies / 100.0))
+
+
+# ----------------------------------------------------------------------
+# Sizing of both chips from the tables
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module", params=["membrane", "membrane_250k"])
+def sized(request):
+    loaded = spec.load(ROOT / "specs" / f"{request.param}.toml")
+    unit = matching.size_unit(loaded)
+    where = size.conditions(loaded, unit)
+    window, step, row_step = size.timing(loaded)
+    tables = size.load_tables(TABLES, list(where))
+    the_rules = size.rules(loaded, window, step)
+    return loaded, where, tables, the_rules, ota.size(tables, where, the_rules)
+
+
+def test_sizing_keeps_its_rules(sized):
+    loaded, where, tables, the_rules, sizing = sized
+    op = ota.operating_point(sizing.groups, tables["ss"], where["ss"])
+    assert op.points["in"].gm_id <= the_rules.input_gm_id * 1.02
+    assert sizing.groups["in"].w >= loaded["ota.input_width_min"]
+    for name in ("psrc", "pcas", "ncas", "nmir"):
+        assert op.points[name].gm_id >= 18
+    assert all(group.finger >= ota.KIT_MIN_WIDTH for group in sizing.groups.values())
+
+
+def test_settling_of_the_sized_pair_at_ss(sized):
+    loaded, where, tables, the_rules, sizing = sized
+    op = ota.operating_point(sizing.groups, tables["ss"], where["ss"])
+    caps = ota.capacitances(sizing.groups, op)
+    beta, load = where["ss"].loads.phase2(caps["vg"], caps["out"])
+    gm = op.gm("in", op.currents["in"])
+    # no slewing for the row's step: the error is exp(-T/tau)
+    expected = math.exp(-the_rules.window * beta * gm / load)
+    assert ota.settling_error(sizing.groups, op, where["ss"].loads, the_rules.window,
+                              loaded["design.weight"] * 0.4) == pytest.approx(expected)
+
+
+def test_gain_picks_the_least_level(sized):
+    loaded, where, tables, the_rules, sizing = sized
+    op = ota.operating_point(sizing.groups, tables["ss"], where["ss"])
+    levels = [0.4, 0.9, 1.4]
+    gains = ota.gain_curve(sizing.groups, op, tables["ss"], where["ss"], levels)
+    assert min(gains) < gains[1]
+    assert min(gains) >= the_rules.gain_min_db + the_rules.gain_margin_db
+    low, high = ota.swing(sizing.groups, op, tables["ss"], where["ss"], the_rules.gain_min_db)
+    assert low < 0.4 < 1.4 < high
+
+
+def test_a_rule_past_its_limit_is_refused(sized):
+    loaded, where, tables, the_rules, sizing = sized
+    narrow = dict(sizing.groups, nbias=dataclasses.replace(sizing.groups["nbias"], w=0.40))
+    with pytest.raises(ota.SizingError, match="nbias: finger 0.400 um"):
+        ota.check_rules(ota.Sizing(narrow, the_rules, "ss", sizing.gm, sizing.ugf_needed),
+                        tables, where)
+    strict = ota.Rules(**dict(the_rules.__dict__, output_gm_id_min=40))
+    with pytest.raises(ota.SizingError, match="gm/ID .* below 40"):
+        ota.check_rules(ota.Sizing(sizing.groups, strict, "ss", sizing.gm, sizing.ugf_needed),
+                        tables, where)
