@@ -56,12 +56,52 @@ def _tables(args):
         print(f"haus: {error}", file=sys.stderr)
         return 2
     size = sum(path.stat().st_size for path in written)
-    print(f"tables: {len(written)} ngspice runs, {elapsed:.1f} s of sweeps on {jobs} cores, "
+    print(f"tables: {len(written)} tables, {elapsed:.1f} s of sweeps on {jobs} cores, "
           f"{size / 1e6:.1f} MB written to {args.out}")
     return 0
 
 
+def _size(args):
+    from pathlib import Path
+    from . import netlist, ngspice, ota_bench, size
+
+    loaded = spec.load(args.spec)
+    out = Path(args.out or f"build/{loaded.name}")
+    array = Path(args.array or out / "cap_array" / "cap_array.spice")
+    schematic = Path(__file__).resolve().parents[1] / "xschem" / "ota.sch"
+
+    def measure(sizing, folder):
+        corners = {corner.name: corner for corner in ngspice.corners_of(loaded["design.limits"])}
+        ota_netlist = netlist.netlist(schematic, folder, subckt=True)
+        netlists = ota_bench.Netlists(ota_netlist, array, folder / "membrane.param")
+        return ota_bench.loop_at(corners[sizing.corner], 2, netlists, folder).ugf_hz
+
+    sizing, rows, closing = size.run(loaded, args.tables, out, measure)
+    print(f"size: closing at {closing['corner']}, phase 2: {closing['ugf_needed_hz'] / 1e6:.3f} MHz "
+          f"needed, {closing['ugf_measured_hz'] / 1e6:.3f} MHz measured, currents times "
+          f"{closing['ratio']:.4f}")
+    for name, group in sizing.groups.items():
+        print(f"size: {name:6} {group.device:10} W {group.w:8.2f} um  L {group.l:5.2f} um  "
+              f"nf {group.nf}")
+    print(f"size: wrote sizing.json, membrane.param, membrane_params.tcl and predictions.csv "
+          f"to {out}")
+    return 0
+
+
+# commands whose own modules parse their arguments
+DELEGATED = {
+    "netlist":   ("netlist", "netlist an xschem schematic"),
+    "ota-bench": ("ota_bench", "DC and loop-gain benches of the OTA"),
+    "compare":   ("compare", "predictions against measured figures"),
+}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in DELEGATED:
+        import importlib
+        return importlib.import_module(f"haus.{DELEGATED[argv[0]][0]}").main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="haus", description="Hand Analysis Up to Silicon")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -92,9 +132,23 @@ def main(argv=None):
     command.add_argument("--width", type=float, default=2.0, help="reference width in um")
     command.set_defaults(run=_tables)
 
+    command = commands.add_parser("size", help="size the OTA, close it with one simulation, "
+                                               "predict its figures")
+    command.add_argument("spec")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", help="default build/NAME of the spec")
+    command.add_argument("--array", help="array netlist, default OUT/cap_array/cap_array.spice")
+    command.set_defaults(run=_size)
+
+    for name, (module, text) in DELEGATED.items():
+        commands.add_parser(name, help=text, add_help=False)
+
     args = parser.parse_args(argv)
+    from . import gmid, netlist, ngspice, ota, ota_bench, size
     try:
         return args.run(args)
-    except (spec.SpecError, kit.KitError, matching.SizingError) as error:
+    except (spec.SpecError, kit.KitError, matching.SizingError, ota.SizingError,
+            size.StepError, gmid.TableError, netlist.NetlistError, ngspice.SimulationError,
+            ota_bench.BenchError) as error:
         print(f"haus: {error}", file=sys.stderr)
         return 2

@@ -12,6 +12,7 @@ import subprocess
 import time
 import zipfile
 import zlib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +20,7 @@ import numpy as np
 
 from . import kit, ngspice
 
-FORMAT = 1
+FORMAT = 3
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
 
@@ -33,6 +34,12 @@ VDS = (tuple(round(0.05 + 0.025 * k, 4) for k in range(11))
        + tuple(round(0.35 + 0.05 * k, 4) for k in range(6))
        + tuple(round(0.7 + 0.1 * k, 4) for k in range(12)))
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
+
+# Reverse bias of the junction sweep, and the drain diffusions that it compares
+JUNCTION_BIAS      = tuple(round(0.05 * k, 4) for k in range(37))
+JUNCTION_LENGTH    = 1.0            # um
+JUNCTION_AREA      = 10.0           # um2
+JUNCTION_PERIMETER = (6.0, 16.0)    # um, both longer than the gate edge
 
 # Crossings of the locked corners: (name, process, temp in C)
 CROSSINGS = (("ss_cold", "ss", -40.0), ("ff_hot", "ff", 85.0))
@@ -49,11 +56,22 @@ QUANTITIES = {
     "cgs":   "F",
     "cgd":   "F",
     "cdd":   "F",
+    "css":   "F",
+    "cdg":   "F",
+    "csg":   "F",
+    "cds":   "F",
+    "csd":   "F",
+}
+
+# Stored per um2 and um of drain diffusion, over the junction bias
+JUNCTION = {
+    "junction_area":      "F/um2",
+    "junction_perimeter": "F/um",
 }
 
 # Instance values that ngspice saves for each device
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
-         "cgso", "cgdo", "cgbo", "capbd")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css",
+         "cdg", "csg", "cds", "csd", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
 VECTOR = re.compile(r"(?:[iv]\()?@m\.x(\d+)\.m\w+\[(\w+)\]\)?")
 
@@ -68,6 +86,7 @@ class Grid:
     vgs: tuple
     vds: tuple
     vsb: tuple
+    junction: tuple = JUNCTION_BIAS
 
     def shape(self):
         return (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
@@ -144,6 +163,47 @@ def deck(device, corner, grid, width=REFERENCE_WIDTH, raw="sweep.raw"):
                       f"write {raw}",
                       "destroy all"]
     lines += ["echo haus: end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# The junctions come from a small deck of their own, so that the main sweep
+# carries no extra instances. Three drain diffusions of devices held off,
+# (pd1), (pd1 and an area) and (pd2), are swept over the drain's reverse bias
+# and differenced, as the kit's permod = 1 takes the gate edge out of pd; that
+# edge stays in cdd and css. Every pd is kept longer than the gate edge, since
+# BSIM4.5 counts a shorter one as a negative sidewall at zero bias.
+def junction_deck(device, corner, grid, width=REFERENCE_WIDTH, raw="junction.raw"):
+    model = model_name(device)
+    name = f"junction_{device}_{corner.name}"
+    lines = [f"* {name}: drain junctions of {device} at {corner.name}",
+             "* " + "-" * 64,
+             f"* {name}.spice  Reverse-bias sweep of drain diffusions",
+             "* " + "-" * 64,
+             "",
+             corner.header().rstrip(),
+             ""]
+
+    first, second = JUNCTION_PERIMETER
+    diffusions = ((0.0, first), (JUNCTION_AREA, first), (0.0, second))
+    for index, (area, perimeter) in enumerate(diffusions):
+        lines.append(f"X{index} d 0 0 0 {model} w={width:g} l={JUNCTION_LENGTH:g} nf=1 "
+                     f"ad={area:g} pd={perimeter:g}")
+
+    # The pfet drain runs below its bulk
+    lines.append("Vd 0 d 0" if device.startswith("p") else "Vd d 0 0")
+
+    saves = ["v(d)"] + [f"@m.x{index}.m{model}[capbd]" for index in range(len(diffusions))]
+    step = grid.junction[1] - grid.junction[0]
+    lines += [".save " + " ".join(saves),
+              "",
+              ".control",
+              "set filetype=binary",
+              f"dc vd {grid.junction[0]:g} {grid.junction[-1]:g} {step:g}",
+              f"write {raw}",
+              "echo haus: end",
+              ".endc",
+              ".end",
+              ""]
     return "\n".join(lines)
 
 
@@ -260,10 +320,12 @@ def assemble(plots, grid, where):
     if not (np.all(current > 0) or np.all(current < 0)):
         raise TableError(f"{where}: drain current is zero or changes sign")
 
-    # BSIM4 reports cgg, cgs, cgd and cdd without the overlaps (cgso, cgdo
-    # and cgbo, fringe included), so the totals are summed here. Its cgs and
-    # cgd are dQg/dVs and dQg/dVd, which are negative. capbd is taken at the
-    # kit's default ad = pd = 0, so the drain area of the layout comes on top.
+    # BSIM4 reports cgg, cgs, cgd, cdd and css without the overlaps (cgso,
+    # cgdo and cgbo, fringe included), so the totals are summed here. Its cgs
+    # and cgd are dQg/dVs and dQg/dVd, which are negative; cdd and css are
+    # positive. capbd and capbs are taken at the kit's default ad = pd = 0 and
+    # as = ps = 0, the gate edge alone, so the diffusions of the layout come
+    # on top (see junction).
     return {
         "id":    abs(current),
         "gm":    saved["gm"],
@@ -275,7 +337,48 @@ def assemble(plots, grid, where):
         "cgs":   saved["cgso"] - saved["cgs"],
         "cgd":   saved["cgdo"] - saved["cgd"],
         "cdd":   saved["cdd"] + saved["cgdo"] + saved["capbd"],
+        "css":   saved["css"] + saved["cgso"] + saved["capbs"],
+        # the couplings of the drain and source rows, which in weak inversion
+        # are far from their gate-row twins, stored positive like cgs and cgd
+        "cdg":   saved["cgdo"] - saved["cdg"],
+        "csg":   saved["cgso"] - saved["csg"],
+        "cds":   -saved["cds"],
+        "csd":   -saved["csd"],
     }
+
+
+def assemble_junction(plots, grid, where):
+    """Junction capacitance per um2 and per um over the bias, from the junction deck."""
+    if len(plots) != 1:
+        raise TableError(f"{where}: {len(plots)} sweeps, expected 1")
+    plot, = plots
+    try:
+        bias = plot["v(v-sweep)"]
+        drain = abs(plot["v(d)"])
+    except KeyError as error:
+        raise TableError(f"{where}: no vector {error}") from None
+    sweep = np.array(grid.junction)
+    if len(bias) != len(sweep) or not np.allclose(bias, sweep, rtol=0, atol=1e-9):
+        raise TableError(f"{where}: the bias does not run over the junction grid")
+    if not np.allclose(drain, sweep, rtol=0, atol=1e-9):
+        raise TableError(f"{where}: the drain does not follow the bias")
+
+    found = {}
+    for name, values in plot.items():
+        match = VECTOR.fullmatch(name)
+        if match and match.group(2) == "capbd":
+            found[int(match.group(1))] = values
+    for index in range(3):
+        if index not in found:
+            raise TableError(f"{where}: no capbd of instance X{index}")
+
+    # ad and pd are in um2 and um under the kit's scale = 1u
+    area = (found[1] - found[0]) / JUNCTION_AREA
+    perimeter = (found[2] - found[0]) / (JUNCTION_PERIMETER[1] - JUNCTION_PERIMETER[0])
+    for name, values in (("area", area), ("perimeter", perimeter)):
+        if not np.all(values > 0):
+            raise TableError(f"{where}: junction {name} capacitance is not positive")
+    return {"junction_area": area, "junction_perimeter": perimeter}
 
 
 # ------------------------------------------------------------------
@@ -292,12 +395,17 @@ def save(path, arrays, meta):
     path.parent.mkdir(parents=True, exist_ok=True)
     grid = meta["grid"]
     partial = path.with_name(path.name + ".part")
+
+    # Stored without compression: deflate takes only a fifth off these float32
+    # arrays and would cost about 4 s of the 30 s build
     with partial.open("wb") as handle:
-        np.savez_compressed(
+        np.savez(
             handle, meta=np.array(json.dumps(meta)),
             length=np.array(grid["lengths"]), vgs=np.array(grid["vgs"]),
             vds=np.array(grid["vds"]), vsb=np.array(grid["vsb"]),
-            **{name: arrays[name].astype(np.float32) for name in QUANTITIES})
+            junction_bias=np.array(grid["junction"]),
+            **{name: arrays[name].astype(np.float32) for name in QUANTITIES},
+            **{name: np.asarray(arrays[name], dtype=float) for name in JUNCTION})
     os.replace(partial, path)
     return path
 
@@ -310,6 +418,38 @@ def _ngspice_version():
         return "unknown"
     match = re.search(r"ngspice-\S+", text)
     return match.group(0) if match else "unknown"
+
+
+def _table(device, corner, grid, width, folder, out, command, library, version):
+    """Run both decks of one device and corner, and write its table."""
+    ngspice.run(deck(device, corner, grid, width), folder,
+                f"tables_{device}_{corner.name}.spice")
+    ngspice.run(junction_deck(device, corner, grid, width), folder / "junction",
+                f"junction_{device}_{corner.name}.spice")
+
+    arrays = assemble(read_raw(folder / "sweep.raw"), grid, folder)
+    arrays.update(assemble_junction(read_raw(folder / "junction" / "junction.raw"), grid,
+                                    folder / "junction"))
+    meta = {
+        "format":    FORMAT,
+        "kit":       kit.root().name,
+        "library":   str(library),
+        "simulator": version,
+        "device":    device,
+        "corner":    {"name": corner.name, "process": corner.process,
+                      "temp": corner.temp},
+        "width":     width,
+        "fingers":   1,
+        "grid":      {"lengths": list(grid.lengths), "vgs": list(grid.vgs),
+                      "vds": list(grid.vds), "vsb": list(grid.vsb),
+                      "junction": list(grid.junction)},
+        "units":     dict(QUANTITIES, **JUNCTION),
+        "command":   command,
+    }
+    path = save(table_path(out, device, corner.name), arrays, meta)
+    (folder / "sweep.raw").unlink()
+    (folder / "junction" / "junction.raw").unlink()
+    return path
 
 
 def build(out, corners, devices=DEVICES, grid=None, width=REFERENCE_WIDTH, jobs=None,
@@ -325,37 +465,18 @@ def build(out, corners, devices=DEVICES, grid=None, width=REFERENCE_WIDTH, jobs=
             folder = runs / f"{device}_{corner.name}"
             if folder.exists():
                 shutil.rmtree(folder)
-            work.append((device, corner, folder))
+            work.append((device, corner, grid, width, folder, out, command))
 
-    started = time.monotonic()
-    ngspice.run_many([(deck(device, corner, grid, width), folder,
-                       f"tables_{device}_{corner.name}.spice")
-                      for device, corner, folder in work], jobs)
-    elapsed = time.monotonic() - started
-
+    # Each table is read and written as soon as its runs end, while the
+    # other runs go on
     library = kit.model_library()
     version = _ngspice_version()
-    written = []
-    for device, corner, folder in work:
-        arrays = assemble(read_raw(folder / "sweep.raw"), grid, folder)
-        meta = {
-            "format":    FORMAT,
-            "kit":       kit.root().name,
-            "library":   str(library),
-            "simulator": version,
-            "device":    device,
-            "corner":    {"name": corner.name, "process": corner.process,
-                          "temp": corner.temp},
-            "width":     width,
-            "fingers":   1,
-            "grid":      {"lengths": list(grid.lengths), "vgs": list(grid.vgs),
-                          "vds": list(grid.vds), "vsb": list(grid.vsb)},
-            "units":     QUANTITIES,
-            "command":   command,
-        }
-        written.append(save(table_path(out, device, corner.name), arrays, meta))
-        (folder / "sweep.raw").unlink()
-    return written, elapsed
+    work = [job + (library, version) for job in work]
+    workers = jobs or min(len(work), len(os.sched_getaffinity(0))) or 1
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        written = list(pool.map(lambda job: _table(*job), work))
+    return written, time.monotonic() - started
 
 
 # ------------------------------------------------------------------
@@ -364,7 +485,8 @@ def build(out, corners, devices=DEVICES, grid=None, width=REFERENCE_WIDTH, jobs=
 
 # Rows of the lookup array, interpolated linearly between grid points
 ROWS = ("vgs", "ln_density", "gm_id", "ln_gds_id", "gmb_gm", "vdsat", "vth",
-        "cgg", "cgs", "cgd", "cdd")
+        "cgg", "cgs", "cgd", "cdd", "css", "cdg", "csg", "cds", "csd")
+CAPACITANCES = ROWS[7:]
 VGS, LN_DENSITY, GM_ID = 0, 1, 2
 
 
@@ -385,10 +507,21 @@ class Point:
     cgs: float        # F/um
     cgd: float        # F/um
     cdd: float        # F/um
+    css: float        # F/um
+    cdg: float        # F/um, drain charge against gate voltage
+    csg: float        # F/um, source charge against gate voltage
+    cds: float        # F/um, drain charge against source voltage
+    csd: float        # F/um, source charge against drain voltage
 
 
 def _rising(values, least):
     return values.ndim == 1 and len(values) >= least and bool(np.all(np.diff(values) > 0))
+
+
+def _check_format(meta, where):
+    if meta["format"] != FORMAT:
+        raise TableError(f"{where}: table format {meta['format']}, this haus reads format "
+                         f"{FORMAT}; rebuild the tables with 'haus tables'")
 
 
 def load(folder, device, corner):
@@ -398,9 +531,14 @@ def load(folder, device, corner):
     try:
         with np.load(path, allow_pickle=False) as archive:
             meta = json.loads(str(archive["meta"]))
+
+            # An older format is refused before its arrays are looked for
+            if isinstance(meta, dict) and "format" in meta:
+                _check_format(meta, path)
             grid = {name: np.asarray(archive[name], dtype=float)
-                    for name in ("length", "vgs", "vds", "vsb")}
-            arrays = {name: np.asarray(archive[name], dtype=float) for name in QUANTITIES}
+                    for name in ("length", "vgs", "vds", "vsb", "junction_bias")}
+            arrays = {name: np.asarray(archive[name], dtype=float)
+                      for name in list(QUANTITIES) + list(JUNCTION)}
     except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, zlib.error) as error:
         raise TableError(f"{path}: not a readable table ({type(error).__name__}: {error})") \
             from None
@@ -415,14 +553,13 @@ class Table:
         if not isinstance(meta, dict):
             raise TableError(f"{where}: metadata is not a record")
         try:
-            if meta["format"] != FORMAT:
-                raise TableError(f"{where}: format {meta['format']}, expected {FORMAT}")
+            _check_format(meta, where)
             if meta["device"] != device or meta["corner"]["name"] != corner:
                 raise TableError(f"{where}: holds {meta['device']} at "
                                  f"{meta['corner']['name']}, not {device} at {corner}")
             self.width = float(meta["width"])
             for name, key in (("length", "lengths"), ("vgs", "vgs"), ("vds", "vds"),
-                              ("vsb", "vsb")):
+                              ("vsb", "vsb"), ("junction_bias", "junction")):
                 listed = np.asarray(meta["grid"][key], dtype=float)
                 if listed.shape != grid[name].shape or not np.allclose(listed, grid[name]):
                     raise TableError(f"{where}: the {name} grid differs from the metadata")
@@ -438,21 +575,23 @@ class Table:
         self.vgs = grid["vgs"]
         self.vds = grid["vds"]
         self.vsb = grid["vsb"]
+        self.junction_bias = grid["junction_bias"]
         for name, values, least in (("length", self.lengths, 1), ("VGS", self.vgs, 2),
-                                    ("VDS", self.vds, 2), ("VSB", self.vsb, 2)):
+                                    ("VDS", self.vds, 2), ("VSB", self.vsb, 2),
+                                    ("junction bias", self.junction_bias, 2)):
             if not _rising(values, least):
                 raise TableError(f"{where}: {name} grid is not a rising list")
         shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs))
         for name, values in arrays.items():
-            if values.shape != shape:
-                raise TableError(f"{where}: {name} has shape {values.shape}, expected {shape}")
+            expected = self.junction_bias.shape if name in JUNCTION else shape
+            if values.shape != expected:
+                raise TableError(f"{where}: {name} has shape {values.shape}, "
+                                 f"expected {expected}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{where}: {name} holds values that are not finite")
-        for name in ("id", "gm", "cgg"):
+        for name in ("id", "gm", "gds", "cgg", "junction_area", "junction_perimeter"):
             if not np.all(arrays[name] > 0):
                 raise TableError(f"{where}: {name} is not positive everywhere")
-        if not np.all(arrays["gds"] > 0):
-            raise TableError(f"{where}: gds is not positive everywhere")
 
         current = arrays["id"]
         rows = np.empty((len(ROWS),) + shape)
@@ -463,9 +602,10 @@ class Table:
         rows[4] = arrays["gmbs"] / arrays["gm"]
         rows[5] = arrays["vdsat"]
         rows[6] = arrays["vth"]
-        for row, name in enumerate(("cgg", "cgs", "cgd", "cdd"), 7):
+        for row, name in enumerate(CAPACITANCES, 7):
             rows[row] = arrays[name] / self.width
         self._rows = rows
+        self._junction = np.array([arrays["junction_area"], arrays["junction_perimeter"]])
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner}, {self.path})"
@@ -561,14 +701,27 @@ class Table:
                 values += weight * ((1 - fraction) * curve[:, index]
                                     + fraction * curve[:, index + 1])
 
-        vgs_value, ln_density, ratio, ln_gds_id, gmb_gm, vdsat, vth, cgg, cgs, cgd, cdd = \
+        vgs_value, ln_density, ratio, ln_gds_id, gmb_gm, vdsat, vth, *caps = \
             (float(value) for value in values)
+        caps = dict(zip(CAPACITANCES, caps))
         density_value = math.exp(ln_density)
         return Point(length=float(self.lengths[row]), vds=float(vds), vsb=float(vsb),
                      vgs=vgs_value, density=density_value, gm_id=ratio,
                      gm_gds=ratio / math.exp(ln_gds_id), gmb_gm=gmb_gm,
-                     ft=ratio * density_value / (2 * math.pi * cgg),
-                     vdsat=vdsat, vth=vth, cgg=cgg, cgs=cgs, cgd=cgd, cdd=cdd)
+                     ft=ratio * density_value / (2 * math.pi * caps["cgg"]),
+                     vdsat=vdsat, vth=vth, **caps)
+
+    def junction(self, reverse_bias):
+        """Junction capacitance (F/um2 of diffusion area, F/um of perimeter) at a reverse bias.
+
+        The perimeter is pd less the gate edge, as the kit's permod = 1 counts
+        it; the gate edge itself is in cdd and css.
+        """
+        index, fraction = self._bracket(self.junction_bias, float(reverse_bias),
+                                        "reverse bias")
+        area, perimeter = ((1 - fraction) * self._junction[:, index]
+                           + fraction * self._junction[:, index + 1])
+        return float(area), float(perimeter)
 
     def vgs_for(self, length, density, vsb=0.0, vds=None):
         """VGS that carries a current density; without vds the device is a diode."""

@@ -2,6 +2,7 @@
 # kit.py  Paths and parameters read from the process kit
 # ----------------------------------------------------------------------
 
+import functools
 import os
 import re
 from dataclasses import dataclass
@@ -151,3 +152,58 @@ def corner_models(process, passives="nom", mismatch=False, kit=None):
         if line.startswith(".include ") and not Path(line.split(None, 1)[1]).is_file():
             raise KitError(f"{line.split(None, 1)[1]}: kit model file missing")
     return text.splitlines()
+
+
+# ----------------------------------------------------------------------
+# Threshold shift of a corner against the device's width and length
+# ----------------------------------------------------------------------
+
+_FACTOR = r"\(\s*([-+0-9.eE]+)\s*\*\s*([-+0-9.eE]+)\s*/\s*{}\s*\+\s*([-+0-9.eE]+)\s*\)"
+
+
+@dataclass(frozen=True)
+class VthShift:
+    corner: float         # V, the process corner's shift of the kit's vth0 switch
+    by_length: tuple      # (a, b, c) of (a * b / l + c)
+    by_width: tuple
+    by_area: tuple
+
+    def at(self, width, length):
+        """The model's delvto for a device of total width and length in um."""
+        def factor(terms, size):
+            return terms[0] * terms[1] / size + terms[2]
+        return (self.corner * factor(self.by_length, length) * factor(self.by_width, width)
+                * factor(self.by_area, width * length))
+
+
+@functools.lru_cache(maxsize=None)
+def vth_shift(device, process, kit=None):
+    """delvto of a 1.8 V device at a process corner, as the kit's subcircuit writes it."""
+    if process not in PROCESSES:
+        raise KitError(f"no process corner {process!r}, expected one of {', '.join(PROCESSES)}")
+    name = f"sky130_fd_pr__{device}"
+    folder = combined(kit) / "continuous"
+
+    path = folder / f"parameters_fet_{process}.spice"
+    match = re.search(rf"^\.param\s+sw_vth0_{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*"
+                      rf"corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}", _read(path), re.M)
+    if not match:
+        raise KitError(f"{path}: no parameter sw_vth0_{name}")
+    corner = float(match.group(1)) + float(match.group(2))
+
+    path = folder / "models_fet.spice"
+    text = _read(path)
+    start = re.search(rf"^\.subckt\s+{name}\s", text, re.M)
+    if not start:
+        raise KitError(f"{path}: no subcircuit {name}")
+    body = text[start.end():text.find(".ends", start.end())]
+    line = re.search(r"^\+\s*delvto\s*=\s*\{(.*)\}\s*$", body, re.M)
+    if not line:
+        raise KitError(f"{path}: no delvto in {name}")
+    terms = []
+    for size in (r"l", r"w", r"\(\s*w\s*\*\s*l\s*\)"):
+        found = re.search(_FACTOR.format(size), line.group(1))
+        if not found:
+            raise KitError(f"{path}: delvto of {name} has no factor in {size}")
+        terms.append(tuple(float(value) for value in found.groups()))
+    return VthShift(corner, *terms)

@@ -15,8 +15,6 @@ class NetlistError(Exception):
     pass
 
 
-TIMEOUT = 120         # s for one xschem run
-
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NAME = re.compile(r"[A-Za-z_]\w*")
 BRACED = re.compile(r"\{\s*([A-Za-z_]\w*)\s*\}")
@@ -104,11 +102,8 @@ def netlist(schematic, folder, name=None, subckt=False, rcfile=None):
         tcl += "; set top_is_subckt 1"
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", tcl,
                "-l", str(log), "-o", str(folder), "-N", name, str(schematic)]
-    try:
-        run = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True,
-                             text=True, env=environment, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise NetlistError(f"{schematic}: xschem ran for more than {TIMEOUT} s") from None
+    run = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                         env=environment)
 
     # xschem exits 10 after its own checks found an error, such as an
     # undriven node, and lists them in the log
@@ -209,7 +204,7 @@ def main(argv=None):
             print(f"netlist: {lvs}")
     except NetlistError as error:
         print(f"netlist: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 

@@ -25,14 +25,16 @@ set ng_nomodcheck
 set num_threads=1
 """
 
-# Lines that make a run worthless, checked case-insensitively
+# Lines that make a run worthless, checked case-insensitively. A failed gmin
+# stepping is not among them: ngspice goes on to true gmin and source stepping,
+# and only the last of those decides the operating point.
 FAILURES = re.compile(
     r"\berror\b|\bfatal\b|simulation\(s\) aborted|timestep too small|"
     r"could not find a valid modelname|unable to find definition of model|"
     r"no such vector|unknown subckt|too (few|many) parameters for subcircuit|"
     r"undefined parameter|is not a valid .* line|no such command|"
     r"cannot open|can't open|unable to open|singular matrix|"
-    r"gmin stepping failed|source stepping failed|doAnalyses: ",
+    r"source stepping failed|doAnalyses: ",
     re.IGNORECASE)
 
 # The last line that every deck of haus prints, so a run cut short is seen

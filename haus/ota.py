@@ -8,12 +8,17 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import gmid
+from . import gmid, kit
 
 KIT_MIN_WIDTH = 0.42     # um, least width of nfet_01v8 and pfet_01v8
 WIDTH_GRID    = 0.01     # um, finger widths are rounded to this
 LEAST_LENGTH  = 0.5      # um, shortest length of the mirrors and cascodes
 BIAS_SHARE    = 0.5      # bias branch current over the input device current
+# A candidate must reach this share of the unity-gain frequency that settling
+# asks for, so that the closing step scales little; a slow mirror can halve it.
+UGF_SHARE     = 0.75
+GAIN_TOLERANCE_DB    = 3.0     # of the OTA's comparisons with its benches
+MARGIN_TOLERANCE_DEG = 10.0
 
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
@@ -63,7 +68,7 @@ def drawn(name, width, length, finger_max, even=False):
     """A group with its width split into fingers on the width grid."""
     if not math.isfinite(width) or width <= 0:
         raise SizingError(f"ota {name}: width {width:g} um")
-    fingers = max(1, math.ceil(width / finger_max - 1e-9))
+    fingers = max(1, round(width / finger_max))
     if even and fingers % 2 and width / (fingers + 1) >= KIT_MIN_WIDTH:
         fingers += 1
     if width / fingers < KIT_MIN_WIDTH - 1e-9:
@@ -73,14 +78,45 @@ def drawn(name, width, length, finger_max, even=False):
     return Group(name, round(finger * fingers, 4), float(length), fingers)
 
 
-def scaled(groups, ratio, keep=("nref",), finger_max=4.0):
-    """Every width but those kept times the ratio, so the currents scale with it."""
+def family(widths, length, finger_max):
+    """Members of one mirror drawn with one finger width, so their ratios hold.
+
+    A width effect of the model then moves every member alike. The finger is
+    the narrowest member's width over 1 to 4, whichever rounds the ratios best.
+    """
+    narrowest = min(widths.values())
+    if narrowest < KIT_MIN_WIDTH - 1e-9:
+        name = min(widths, key=widths.get)
+        raise SizingError(f"ota {name}: {narrowest:.3f} um is below the kit's least width of "
+                          f"{KIT_MIN_WIDTH} um")
+    best = None
+    for parts in range(1, 5):
+        finger = min(narrowest / parts, finger_max)
+        finger = round(round(finger / WIDTH_GRID) * WIDTH_GRID, 4)
+        if finger < KIT_MIN_WIDTH:
+            break
+        counts = {name: max(1, round(width / finger)) for name, width in widths.items()}
+        error = max(abs(counts[name] * finger / width - 1) for name, width in widths.items())
+        if best is None or error < best[0] - 1e-9:
+            best = (error, finger, counts)
+    _, finger, counts = best
+    return {name: Group(name, round(finger * count, 4), float(length), count)
+            for name, count in counts.items()}
+
+
+def scaled(groups, ratio, keep=("nref",)):
+    """Every finger but those kept widened by the ratio, so the currents scale with it."""
     result = {}
     for name, group in groups.items():
         if name in keep:
             result[name] = group
-        else:
-            result[name] = drawn(name, group.w * ratio, group.l, finger_max, even=name == "in")
+            continue
+        finger = round(round(group.finger * ratio / WIDTH_GRID) * WIDTH_GRID, 4)
+        if group.finger * ratio < KIT_MIN_WIDTH - 1e-9:
+            raise SizingError(f"ota {name}: scaled by {ratio:.4f}, a finger of "
+                              f"{group.finger * ratio:.3f} um is below the kit's least width "
+                              f"of {KIT_MIN_WIDTH} um")
+        result[name] = Group(name, round(finger * group.nf, 4), group.l, group.nf)
     return result
 
 
@@ -110,6 +146,7 @@ class Loads:
 @dataclass(frozen=True)
 class Conditions:
     corner: str           # table corner name
+    process: str          # tt ss ff
     vdd: float
     vcm: float
     ibias: float
@@ -141,10 +178,44 @@ def _magnitudes(value, name):
     return value
 
 
+class Lookup:
+    """Table lookups of the drawn groups, each moved by its own threshold shift.
+
+    The kit shifts the threshold of a process corner by a term that grows at
+    small total widths and lengths, and the tables hold one reference width,
+    so the difference is added to every gate voltage here.
+    """
+
+    def __init__(self, groups, tables, process):
+        self.groups, self.tables = groups, tables
+        self.shift = {}
+        for name, group in groups.items():
+            device = GROUPS[name][0]
+            model = kit.vth_shift(device, process)
+            delta = (model.at(group.w, group.l)
+                     - model.at(tables[device].width, group.l))
+            self.shift[name] = delta if device == NFET else -delta
+
+    def point(self, name, vds, vsb, **by):
+        group, shift = self.groups[name], self.shift[name]
+        if "vgs" in by:
+            by = dict(by, vgs=by["vgs"] - shift)
+        found = self.tables[GROUPS[name][0]].point(group.l, vds, vsb, **by)
+        return dataclasses.replace(found, vgs=found.vgs + shift)
+
+    def current(self, name, vds, vsb, vgs):
+        return self.groups[name].w * self.point(name, vds, vsb, vgs=vgs).density
+
+    def diode(self, name, current):
+        group = self.groups[name]
+        table = self.tables[GROUPS[name][0]]
+        return table.vgs_for(group.l, current / group.w) + self.shift[name]
+
+
 def operating_point(groups, tables, conditions, vout=None, iterations=200):
     """Node voltages, currents and device points, solved by fixed point on the tables."""
-    n, p = tables[NFET], tables[PFET]
     g = groups
+    at = Lookup(groups, tables, conditions.process)
     vdd, vcm = conditions.vdd, conditions.vcm
     vout = vcm if vout is None else vout
     ibias = conditions.ibias
@@ -152,29 +223,29 @@ def operating_point(groups, tables, conditions, vout=None, iterations=200):
     nodes = {"vbn": 0.6, "vbp": vdd - 0.6, "vbpc": vdd - 0.8, "vbnc": 0.7,
              "t": 0.25, "f": vdd - 0.2, "y": 0.15, "x": 0.5, "out": vout}
     try:
-        vbn = n.vgs_for(g["nref"].l, ibias / g["nref"].w)
+        vbn = at.diode("nref", ibias)
         nodes["vbn"] = vbn
         for _ in range(iterations):
             old = dict(nodes)
-            tail = g["tail"].w * n.point(g["tail"].l, nodes["t"], 0, vgs=vbn).density
-            b1 = g["nbias"].w * n.point(g["nbias"].l, old["vbp"], 0, vgs=vbn).density
-            b2 = g["nbias"].w * n.point(g["nbias"].l, old["vbpc"], 0, vgs=vbn).density
-            vsg = p.vgs_for(g["pref"].l, b1 / g["pref"].w)
+            tail = at.current("tail", old["t"], 0, vbn)
+            b1 = at.current("nbias", old["vbp"], 0, vbn)
+            b2 = at.current("nbias", old["vbpc"], 0, vbn)
+            vsg = at.diode("pref", b1)
             nodes["vbp"] = vdd - vsg
-            src = g["psrc"].w * p.point(g["psrc"].l, vdd - old["f"], 0, vgs=vsg).density
-            pb = g["pbias"].w * p.point(g["pbias"].l, vdd - old["vbnc"], 0, vgs=vsg).density
-            nodes["vbnc"] = n.vgs_for(g["ncasb"].l, pb / g["ncasb"].w)
-            nodes["vbpc"] = vdd - p.vgs_for(g["pcasb"].l, b2 / g["pcasb"].w)
+            src = at.current("psrc", vdd - old["f"], 0, vsg)
+            pb = at.current("pbias", vdd - old["vbnc"], 0, vsg)
+            nodes["vbnc"] = at.diode("ncasb", pb)
+            nodes["vbpc"] = vdd - at.diode("pcasb", b2)
 
             current_in = tail / 2
             cas = _magnitudes(src - current_in, "cascode current")
-            nodes["t"] = vcm - n.point(g["in"].l, old["f"] - old["t"], old["t"],
-                                       density=current_in / g["in"].w).vgs
-            nodes["f"] = nodes["vbpc"] + p.point(g["pcas"].l, old["f"] - vout, vdd - old["f"],
-                                                 density=cas / g["pcas"].w).vgs
-            nodes["y"] = nodes["vbnc"] - n.point(g["ncas"].l, vout - old["y"], old["y"],
-                                                 density=cas / g["ncas"].w).vgs
-            nodes["x"] = n.point(g["nmir"].l, old["y"], 0, density=cas / g["nmir"].w).vgs
+            nodes["t"] = vcm - at.point("in", old["f"] - old["t"], old["t"],
+                                        density=current_in / g["in"].w).vgs
+            nodes["f"] = nodes["vbpc"] + at.point("pcas", old["f"] - vout, vdd - old["f"],
+                                                  density=cas / g["pcas"].w).vgs
+            nodes["y"] = nodes["vbnc"] - at.point("ncas", vout - old["y"], old["y"],
+                                                  density=cas / g["ncas"].w).vgs
+            nodes["x"] = at.point("nmir", old["y"], 0, density=cas / g["nmir"].w).vgs
             if max(abs(nodes[key] - old[key]) for key in nodes) < 1e-6:
                 break
         else:
@@ -183,15 +254,22 @@ def operating_point(groups, tables, conditions, vout=None, iterations=200):
         currents = {"tail": tail, "src": src, "cas": cas, "in": current_in,
                     "b1": b1, "b2": b2, "pb": pb, "ibias": ibias}
         points = {
-            "in":    n.point(g["in"].l, nodes["f"] - nodes["t"], nodes["t"],
-                             density=current_in / g["in"].w),
-            "tail":  n.point(g["tail"].l, nodes["t"], 0, vgs=vbn),
-            "psrc":  p.point(g["psrc"].l, vdd - nodes["f"], 0, vgs=vdd - nodes["vbp"]),
-            "pcas":  p.point(g["pcas"].l, nodes["f"] - vout, vdd - nodes["f"],
-                             density=cas / g["pcas"].w),
-            "ncas":  n.point(g["ncas"].l, vout - nodes["y"], nodes["y"],
-                             density=cas / g["ncas"].w),
-            "nmir":  n.point(g["nmir"].l, nodes["y"], 0, density=cas / g["nmir"].w),
+            "in":    at.point("in", nodes["f"] - nodes["t"], nodes["t"],
+                              density=current_in / g["in"].w),
+            "tail":  at.point("tail", nodes["t"], 0, vgs=vbn),
+            "psrc":  at.point("psrc", vdd - nodes["f"], 0, vgs=vdd - nodes["vbp"]),
+            "pcas":  at.point("pcas", nodes["f"] - vout, vdd - nodes["f"],
+                              density=cas / g["pcas"].w),
+            "ncas":  at.point("ncas", vout - nodes["y"], nodes["y"],
+                              density=cas / g["ncas"].w),
+            "nmir":  at.point("nmir", nodes["y"], 0, density=cas / g["nmir"].w),
+            "MNB0":  at.point("nref", vbn, 0, vgs=vbn),
+            "MNB1":  at.point("nbias", nodes["vbp"], 0, vgs=vbn),
+            "MNB2":  at.point("nbias", nodes["vbpc"], 0, vgs=vbn),
+            "MPB0":  at.point("pref", vdd - nodes["vbp"], 0, vgs=vdd - nodes["vbp"]),
+            "MPB1":  at.point("pcasb", vdd - nodes["vbpc"], 0, vgs=vdd - nodes["vbpc"]),
+            "MPB2":  at.point("pbias", vdd - nodes["vbnc"], 0, vgs=vdd - nodes["vbp"]),
+            "MNB3":  at.point("ncasb", nodes["vbnc"], 0, vgs=nodes["vbnc"]),
         }
     except gmid.TableError as error:
         raise SizingError(f"ota operating point at {conditions.corner}, vout "
@@ -203,16 +281,16 @@ def operating_point(groups, tables, conditions, vout=None, iterations=200):
 
 def at_output(op, groups, tables, conditions, vout, iterations=100):
     """The cascodes and their source nodes moved to another output level."""
-    n, p = tables[NFET], tables[PFET]
     g = groups
+    at = Lookup(groups, tables, conditions.process)
     vdd = conditions.vdd
     cas = op.currents["cas"]
     nodes = dict(op.nodes, out=vout)
     try:
         for _ in range(iterations):
             f, y = nodes["f"], nodes["y"]
-            pcas = p.point(g["pcas"].l, f - vout, vdd - f, density=cas / g["pcas"].w)
-            ncas = n.point(g["ncas"].l, vout - y, y, density=cas / g["ncas"].w)
+            pcas = at.point("pcas", f - vout, vdd - f, density=cas / g["pcas"].w)
+            ncas = at.point("ncas", vout - y, y, density=cas / g["ncas"].w)
             nodes["f"] = nodes["vbpc"] + pcas.vgs
             nodes["y"] = nodes["vbnc"] - ncas.vgs
             if abs(nodes["f"] - f) + abs(nodes["y"] - y) < 1e-7:
@@ -220,8 +298,8 @@ def at_output(op, groups, tables, conditions, vout, iterations=100):
         else:
             raise SizingError(f"ota output at {vout:.3f} V does not settle")
         points = dict(op.points, pcas=pcas, ncas=ncas,
-                      psrc=p.point(g["psrc"].l, vdd - nodes["f"], 0, vgs=vdd - nodes["vbp"]),
-                      nmir=n.point(g["nmir"].l, nodes["y"], 0, density=cas / g["nmir"].w))
+                      psrc=at.point("psrc", vdd - nodes["f"], 0, vgs=vdd - nodes["vbp"]),
+                      nmir=at.point("nmir", nodes["y"], 0, density=cas / g["nmir"].w))
     except gmid.TableError as error:
         raise SizingError(f"ota output at {vout:.3f} V, {conditions.corner}: {error}") from None
     return OperatingPoint(nodes, op.currents, points, op.supply)
@@ -231,61 +309,187 @@ def at_output(op, groups, tables, conditions, vout, iterations=100):
 # Small-signal figures
 # ----------------------------------------------------------------------
 
-def output_resistance(op):
-    cas, src, current_in = op.currents["cas"], op.currents["src"], op.currents["in"]
-    down = op.points["ncas"]
-    gm = op.gm("ncas", cas) * (1 + down.gmb_gm)
-    gds_cascode, gds_mirror = op.gds("ncas", cas), op.gds("nmir", cas)
-    r_down = 1 / gds_cascode + 1 / gds_mirror + gm / (gds_cascode * gds_mirror)
-
-    up = op.points["pcas"]
-    gm = op.gm("pcas", cas) * (1 + up.gmb_gm)
-    gds_cascode = op.gds("pcas", cas)
-    r_source = 1 / (op.gds("psrc", src) + op.gds("in", current_in))
-    r_up = 1 / gds_cascode + r_source + gm * r_source / gds_cascode
-    return r_down * r_up / (r_down + r_up)
+def gate_capacitance(groups, op):
+    """Capacitance at vg from the inverting input's gate."""
+    return groups["in"].w * op.points["in"].cgg
 
 
-def dc_gain(op):
-    return op.gm("in", op.currents["in"]) * output_resistance(op)
+# ----------------------------------------------------------------------
+# Small-signal network
+# ----------------------------------------------------------------------
+
+NODES = ("vg", "inn", "t", "f1", "f2", "x1", "y1", "y2", "out",
+         "vbn", "vbp", "vbpc", "vbnc")
+
+# device: group, drain, gate, source, current and operating point; None is
+# an AC ground (inp, vdd and vss), and the ibias pin is vbn
+DEVICES = {
+    "MN1":  ("in",    "f1",   None,   "t",  "in",   "in"),
+    "MN2":  ("in",    "f2",   "inn",  "t",  "in",   "in"),
+    "MN0":  ("tail",  "t",    "vbn",  None, "tail", "tail"),
+    "MP1":  ("psrc",  "f1",   "vbp",  None, "src",  "psrc"),
+    "MP2":  ("psrc",  "f2",   "vbp",  None, "src",  "psrc"),
+    "MP3":  ("pcas",  "x1",   "vbpc", "f1", "cas",  "pcas"),
+    "MP4":  ("pcas",  "out",  "vbpc", "f2", "cas",  "pcas"),
+    "MN3":  ("ncas",  "x1",   "vbnc", "y1", "cas",  "ncas"),
+    "MN4":  ("ncas",  "out",  "vbnc", "y2", "cas",  "ncas"),
+    "MN5":  ("nmir",  "y1",   "x1",   None, "cas",  "nmir"),
+    "MN6":  ("nmir",  "y2",   "x1",   None, "cas",  "nmir"),
+    "MNB0": ("nref",  "vbn",  "vbn",  None, "ibias", "MNB0"),
+    "MNB1": ("nbias", "vbp",  "vbn",  None, "b1",   "MNB1"),
+    "MNB2": ("nbias", "vbpc", "vbn",  None, "b2",   "MNB2"),
+    "MPB0": ("pref",  "vbp",  "vbp",  None, "b1",   "MPB0"),
+    "MPB1": ("pcasb", "vbpc", "vbpc", None, "b2",   "MPB1"),
+    "MPB2": ("pbias", "vbnc", "vbp",  None, "pb",   "MPB2"),
+    "MNB3": ("ncasb", "vbnc", "vbnc", None, "pb",   "MNB3"),
+}
+DIFFUSION = 0.29          # um, drain and source length of the kit's schematic symbols
+RESISTOR = 1e-12          # S, the bench's 1 TOhm from out to vg
+JUNCTION_MAX = 1.8        # V, the greatest reverse bias of the junction tables
 
 
-def capacitances(groups, op):
-    """Capacitance of vg (the input gate), out, the folding nodes and the mirror gate."""
-    points, g = op.points, groups
-    return {
-        "vg":  g["in"].w * points["in"].cgg,
-        "out": g["pcas"].w * points["pcas"].cdd + g["ncas"].w * points["ncas"].cdd,
-        "f":   (g["in"].w * points["in"].cdd + g["psrc"].w * points["psrc"].cdd
-                + g["pcas"].w * points["pcas"].cgs),
-        "x":   (2 * g["nmir"].w * points["nmir"].cgg + g["ncas"].w * points["ncas"].cdd
-                + g["pcas"].w * points["pcas"].cdd),
-    }
+def diffusion(group):
+    """Drain and source areas and perimeters, as the kit's schematic symbol writes them.
+
+    The perimeters leave out the gate edges, one a finger on each side, which
+    the model keeps in cdd and css.
+    """
+    finger = group.w / group.nf
+    drains, sources = (group.nf + 1) // 2, (group.nf + 2) // 2
+    return (drains * finger * DIFFUSION,
+            2 * drains * (finger + DIFFUSION) - group.nf * finger,
+            sources * finger * DIFFUSION,
+            2 * sources * (finger + DIFFUSION) - group.nf * finger)
+
+
+def _bias(node, op):
+    return op.nodes[{"f1": "f", "f2": "f", "y1": "y", "y2": "y", "x1": "x"}.get(node, node)]
+
+
+@dataclass
+class Network:
+    conductances: list = field(default_factory=list)   # (a, b, S)
+    capacitors: list = field(default_factory=list)     # (a, b, F)
+    sources: list = field(default_factory=list)        # (from, to, plus, minus, S)
+    charges: list = field(default_factory=list)        # ((gate, drain, source), 3 x 3 F)
+
+    def matrix(self, frequencies):
+        """Nodal matrix at frequencies in Hz, with one more row and column for a
+        voltage source from vg to inn."""
+        size = len(NODES) + 1
+        index = {node: k for k, node in enumerate(NODES)}
+        omega = 2j * math.pi * np.asarray(frequencies, dtype=float)
+        matrix = np.zeros((len(omega), size, size), dtype=complex)
+
+        def stamp(a, b, value):
+            ia, ib = index.get(a), index.get(b)
+            if ia is not None:
+                matrix[:, ia, ia] += value
+            if ib is not None:
+                matrix[:, ib, ib] += value
+            if ia is not None and ib is not None:
+                matrix[:, ia, ib] -= value
+                matrix[:, ib, ia] -= value
+
+        for a, b, value in self.conductances:
+            stamp(a, b, value)
+        for a, b, value in self.capacitors:
+            stamp(a, b, omega * value)
+        for terminals, block in self.charges:
+            for row, node in enumerate(terminals):
+                for column, control in enumerate(terminals):
+                    if node is not None and control is not None:
+                        matrix[:, index[node], index[control]] += omega * block[row][column]
+        for leaving, entering, plus, minus, value in self.sources:
+            for node, sign in ((leaving, 1), (entering, -1)):
+                if node is None:
+                    continue
+                for control, weight in ((plus, 1), (minus, -1)):
+                    if control is not None:
+                        matrix[:, index[node], index[control]] += sign * weight * value
+
+        # v(inn) - v(vg) is the source's voltage; its current leaves vg and enters inn
+        branch = size - 1
+        matrix[:, index["vg"], branch] += 1
+        matrix[:, index["inn"], branch] -= 1
+        matrix[:, branch, index["inn"]] += 1
+        matrix[:, branch, index["vg"]] -= 1
+        return matrix, index
+
+
+def network(groups, op, tables, vdd):
+    """Conductances, capacitors and controlled sources of the OTA at its bias."""
+    result = Network()
+    for name, (group, drain, gate, source, current, bias) in DEVICES.items():
+        point = op.points[bias]
+        width = groups[group].w
+        gm = point.gm_id * op.currents[current]
+        table = tables[GROUPS[group][0]]
+        result.sources.append((drain, source, gate, source, gm))
+        result.sources.append((drain, source, None, source, gm * point.gmb_gm))
+        result.conductances.append((drain, source, gm / point.gm_gds))
+
+        # junctions at their own reverse bias, bulk at vss or vdd
+        area_d, perimeter_d, area_s, perimeter_s = diffusion(groups[group])
+        pmos = GROUPS[group][0] == PFET
+        # kept inside the junction table, whose last point is 1.8 V
+        reverse = {node: min(max((vdd - _bias(node, op) if pmos else _bias(node, op))
+                                 if node else 0.0, 0.0), JUNCTION_MAX)
+                   for node in (drain, source)}
+        per_area, per_edge = table.junction(reverse[drain])
+        junction_d = per_area * area_d + per_edge * perimeter_d
+        per_area, per_edge = table.junction(reverse[source])
+        junction_s = per_area * area_s + per_edge * perimeter_s
+
+        # terminal charges against terminal voltages, bulk at an AC ground; the
+        # couplings are not reciprocal, csg is well below cgs in weak inversion
+        result.charges.append(((gate, drain, source), (
+            (width * point.cgg, -width * point.cgd, -width * point.cgs),
+            (-width * point.cdg, width * point.cdd + junction_d, -width * point.cds),
+            (-width * point.csg, -width * point.csd, width * point.css + junction_s))))
+    return result
 
 
 FREQUENCIES = np.logspace(0, 11, 2201)
 
 
-def loop_gain(groups, op, loads, phase, frequencies=FREQUENCIES):
-    """Return ratio of the OTA in a phase's feedback network.
+def loop_gain(groups, op, tables, loads, phase, vdd, frequencies=FREQUENCIES):
+    """Loop gain at the inverting input, by voltage and current injection there.
 
-    Half of the signal current reaches out through the folding node f2, the
-    other half through f1 and the mirror, with one pole at each node.
+    The network side is vg and the OTA side inn, so the input's own
+    capacitance stays in the loop, as in the loop-gain testbench.
     """
-    caps = capacitances(groups, op)
-    feedback = loads.phase1 if phase == 1 else loads.phase2
-    beta, c_load = feedback(caps["vg"], caps["out"])
-    cas = op.currents["cas"]
-    pcas = op.points["pcas"]
-    folding = op.gm("pcas", cas) * (1 + pcas.gmb_gm) / caps["f"]
-    mirror = op.gm("nmir", cas) / caps["x"]
-    resistance = output_resistance(op)
+    net = network(groups, op, tables, vdd)
+    net.capacitors.append(("vg", "out", loads.c))
+    if phase == 2:
+        net.capacitors += [("vg", None, loads.c1 + loads.cl), ("out", None, loads.cload)]
+    else:
+        net.capacitors.append(("out", None, loads.cl + loads.cload))
+    net.conductances.append(("vg", "out", RESISTOR))
 
-    s = 2j * math.pi * frequencies
-    direct = 1 / (1 + s / folding)
-    through_mirror = direct / (1 + s / mirror)
-    output = resistance / (1 + s * resistance * c_load)
-    return beta * op.gm("in", op.currents["in"]) * output * (direct + through_mirror) / 2
+    matrix, index = net.matrix(frequencies)
+    branch = len(NODES)
+    drive = np.zeros((2, len(matrix), len(NODES) + 1), dtype=complex)
+    drive[0, :, branch] = 1.0              # a volt in series
+    drive[1, :, index["inn"]] = 1.0        # an ampere into the junction
+    voltage, current = (np.linalg.solve(matrix, part[..., None])[..., 0] for part in drive)
+
+    voltage_ratio = -voltage[:, index["vg"]] / voltage[:, index["inn"]]
+    into_network = -current[:, branch]
+    current_ratio = into_network / (1.0 - into_network)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def open_loop_gain(groups, op, tables, vdd):
+    """DC gain from the inverting input to out, out unloaded."""
+    net = network(groups, op, tables, vdd)
+    matrix, index = net.matrix([0.0])
+    drive = np.zeros((1, len(NODES) + 1), dtype=complex)
+    drive[0, len(NODES)] = 1.0             # inn a volt above vg, which is grounded below
+    matrix[0, index["vg"], :] = 0
+    matrix[0, index["vg"], index["vg"]] = 1
+    volts = np.linalg.solve(matrix, drive[..., None])[..., 0]
+    return -volts[0, index["out"]].real
 
 
 def crossover(frequencies, ratio):
@@ -309,13 +513,14 @@ def crossover(frequencies, ratio):
     return frequency, 180 + at
 
 
-def settling_error(groups, op, loads, window, step):
-    """Relative error after the phase: slewing, then one time constant's decay."""
-    caps = capacitances(groups, op)
-    beta, c_load = loads.phase2(caps["vg"], caps["out"])
+def settling_error(groups, op, tables, conditions, window, step):
+    """Relative error after phase 2: slewing, then exp(-t/tau) at the loop's unity-gain frequency."""
+    loads = conditions.loads
+    beta, c_load = loads.phase2(gate_capacitance(groups, op), 0.0)
+    ugf, _ = crossover(FREQUENCIES, loop_gain(groups, op, tables, loads, 2, conditions.vdd))
+    tau = 1 / (2 * math.pi * ugf)
     gm = op.gm("in", op.currents["in"])
     tail = op.currents["tail"]
-    tau = c_load / (beta * gm)
     linear = tail / (gm * beta)
     if step > linear:
         slewing, start = (step - linear) * c_load / tail, linear
@@ -331,8 +536,8 @@ def gain_curve(groups, op, tables, conditions, levels):
     gains = []
     for vout in levels:
         try:
-            gains.append(20 * math.log10(dc_gain(at_output(op, groups, tables, conditions,
-                                                           vout))))
+            moved = at_output(op, groups, tables, conditions, vout)
+            gains.append(20 * math.log10(open_loop_gain(groups, moved, tables, conditions.vdd)))
         except SizingError:
             gains.append(None)
     return gains
@@ -420,17 +625,20 @@ def _saturated(table, length, vds_of, gm_id, margin, vsb=0.0, iterations=50):
 def _diode(table, name, target_vgs, current, first_length, finger_max):
     """A diode at the target gate voltage and its current.
 
-    The current is the branch's where some length makes the diode at least the
-    least width; otherwise it is raised to what a least-width diode at the
-    longest length carries.
+    The diode takes the shortest length at which its fingers are as wide as
+    the tables' reference, because a narrower finger moves its voltage by the
+    model's width effect. Where no length gets there, the longest is used; if
+    that is still below the least width, the current is raised to what a
+    least-width diode carries.
     """
     lengths = [value for value in table.lengths if value >= first_length]
     for length in lengths:
         density = table.point(length, target_vgs, 0, vgs=target_vgs).density
-        if current / density >= KIT_MIN_WIDTH:
+        if current / density >= table.width - 1e-9:
             return drawn(name, current / density, length, finger_max), current
-    raised = KIT_MIN_WIDTH * density
-    return drawn(name, KIT_MIN_WIDTH, lengths[-1], finger_max), raised
+    if current / density >= KIT_MIN_WIDTH:
+        return drawn(name, current / density, lengths[-1], finger_max), current
+    return drawn(name, KIT_MIN_WIDTH, lengths[-1], finger_max), KIT_MIN_WIDTH * density
 
 
 def output_groups(tables, conditions, rules, lengths, current_in, vt):
@@ -450,25 +658,32 @@ def output_groups(tables, conditions, rules, lengths, current_in, vt):
     groups = {
         "nmir":  drawn("nmir", cas / nmir.density, length_n, fm),
         "ncas":  drawn("ncas", cas / ncas.density, length_n, fm),
-        "psrc":  drawn("psrc", src / psrc.density, length_p, fm),
         "pcas":  drawn("pcas", cas / pcas.density, length_p, fm),
-        "pref":  drawn("pref", branch / psrc.density, length_p, fm),
     }
 
-    # the tail's mirror family takes a longer length where its least member would
-    # otherwise be narrower than the kit allows
-    family = {"tail": tail, "nref": conditions.ibias, "nbias": branch}
-    for length in (value for value in n.lengths if value >= length_n):
-        density = n.point(length, vt, 0, gm_id=rules.tail_gm_id).density
-        if min(family.values()) / density >= KIT_MIN_WIDTH:
-            break
-    else:
+    # the tail's mirror takes the shortest length at which its least member is
+    # as wide as the tables' reference, because the model's width effect and
+    # channel-length modulation move narrow, short members apart; failing that,
+    # the shortest at which it is at least the least width
+    currents = {"tail": tail, "nref": conditions.ibias, "nbias": branch}
+    lengths = [value for value in n.lengths if value >= length_n]
+    densities = {length: n.point(length, vt, 0, gm_id=rules.tail_gm_id).density
+                 for length in lengths}
+    wide = [length for length in lengths
+            if min(currents.values()) / densities[length] >= n.width - 1e-9]
+    legal = [length for length in lengths
+             if min(currents.values()) / densities[length] >= KIT_MIN_WIDTH]
+    if not legal:
         raise SizingError(f"ota nbias: {branch * 1e9:.1f} nA at gm/ID {rules.tail_gm_id:g} /V "
                           f"would be below {KIT_MIN_WIDTH} um wide at every length")
-    groups.update({name: drawn(name, current / density, length, fm)
-                   for name, current in family.items()})
+    length = (wide or legal)[0]
+    density = densities[length]
+    groups.update(family({name: current / density for name, current in currents.items()},
+                         length, fm))
+
     groups["ncasb"], diode = _diode(n, "ncasb", y + ncas.vgs, branch, length_n, fm)
-    groups["pbias"] = drawn("pbias", diode / psrc.density, length_p, fm)
+    groups.update(family({"psrc": src / psrc.density, "pref": branch / psrc.density,
+                          "pbias": diode / psrc.density}, length_p, fm))
     groups["pcasb"], diode = _diode(p, "pcasb", sd + pcas.vgs, branch, length_p, fm)
     if diode != branch:
         raise SizingError(f"ota pcasb: {branch * 1e9:.1f} nA at {sd + pcas.vgs:.3f} V would be "
@@ -490,20 +705,24 @@ def gate_area(groups):
     return sum(group.w * group.l * len(GROUPS[name][1]) for name, group in groups.items())
 
 
-def _judge(groups, tables, conditions, rules, levels, names):
-    """Least gain over the levels and least phase margin at the named corners."""
-    gain, margin = math.inf, math.inf
+def _judge(groups, tables, conditions, levels, names):
+    """Least gain over the levels, least phase margin and least phase-2 unity-gain
+    frequency at the named corners."""
+    gain, margin, ugf = math.inf, math.inf, math.inf
     for name in names:
         where = conditions[name]
         op = operating_point(groups, tables[name], where)
         gains = gain_curve(groups, op, tables[name], where, levels)
         if any(value is None for value in gains):
-            return -math.inf, margin
+            return -math.inf, margin, ugf
         gain = min(gain, *gains)
         for phase in (1, 2):
-            margin = min(margin, crossover(FREQUENCIES, loop_gain(groups, op, where.loads,
-                                                                  phase))[1])
-    return gain, margin
+            crossing, phase_margin = crossover(FREQUENCIES, loop_gain(
+                groups, op, tables[name], where.loads, phase, where.vdd))
+            margin = min(margin, phase_margin)
+            if phase == 2:
+                ugf = min(ugf, crossing)
+    return gain, margin, ugf
 
 
 def size(tables, conditions, rules):
@@ -542,39 +761,48 @@ def size(tables, conditions, rules):
 
     # lengths of the NMOS and PMOS sides: the least gate area whose gain and phase
     # margin hold, judged first at the sizing corner on three levels, then everywhere
+    # lengths of the NMOS and PMOS sides, judged first on five levels at every
+    # corner and ranked by the margin on gain and phase margin, each in units of
+    # its comparison's tolerance, then judged on the whole range
     candidates, tried = [], []
     grid = [value for value in n.lengths if value >= LEAST_LENGTH]
-    quick = [rules.vout_min, vcm, rules.vout_max]
+    quick = np.linspace(rules.vout_min, rules.vout_max, 5)
     floor = rules.gain_min_db + rules.gain_margin_db
+    needed = gm * beta / (2 * math.pi * c_load)
     for length_n in grid:
         for length_p in grid:
+            where = f"L {length_n:g}/{length_p:g} um"
             try:
                 groups = output_groups(tables[corner], slow, rules, (length_n, length_p),
                                        current_in, vt)
                 groups["in"] = inputs
-                gain, margin = _judge(groups, tables, conditions, rules, quick, [corner])
+                gain, margin, ugf = _judge(groups, tables, conditions, quick[::2], [corner])
+                if gain >= floor and margin >= rules.phase_margin_min:
+                    gain, margin, _ = _judge(groups, tables, conditions, quick,
+                                             list(conditions))
             except (gmid.TableError, SizingError) as error:
-                tried.append(f"L {length_n:g}/{length_p:g} um: {error}")
+                tried.append(f"{where}: {error}")
                 continue
-            if gain >= floor and margin >= rules.phase_margin_min:
-                candidates.append((gate_area(groups), length_n, length_p, groups))
+            slack = min((gain - floor) / GAIN_TOLERANCE_DB,
+                        (margin - rules.phase_margin_min) / MARGIN_TOLERANCE_DEG)
+            if slack >= 0 and ugf >= UGF_SHARE * needed:
+                candidates.append((slack, length_n, length_p, groups))
             else:
-                tried.append(f"L {length_n:g}/{length_p:g} um: {gain:.1f} dB, "
-                             f"{margin:.1f} deg at {corner}")
+                tried.append(f"{where}: {gain:.1f} dB, {margin:.1f} deg, {ugf / 1e6:.2f} MHz")
 
     levels = np.linspace(rules.vout_min, rules.vout_max, 41)
-    for area, length_n, length_p, groups in sorted(candidates, key=lambda item: item[0]):
+    for slack, length_n, length_p, groups in sorted(candidates, key=lambda item: -item[0]):
+        where = f"L {length_n:g}/{length_p:g} um"
         try:
-            gain, margin = _judge(groups, tables, conditions, rules, levels, list(conditions))
+            gain, margin, _ = _judge(groups, tables, conditions, levels, list(conditions))
         except SizingError as error:
-            tried.append(f"L {length_n:g}/{length_p:g} um: {error}")
+            tried.append(f"{where}: {error}")
             continue
         if gain >= floor and margin >= rules.phase_margin_min:
-            sizing = Sizing({name: groups[name] for name in GROUPS}, rules, corner, gm,
-                            gm * beta / (2 * math.pi * c_load))
+            sizing = Sizing({name: groups[name] for name in GROUPS}, rules, corner, gm, needed)
             check_rules(sizing, tables, conditions)
             return sizing
-        tried.append(f"L {length_n:g}/{length_p:g} um: {gain:.1f} dB, {margin:.1f} deg")
+        tried.append(f"{where}: {gain:.1f} dB, {margin:.1f} deg")
     raise SizingError(f"ota: no lengths hold {floor:g} dB over {rules.vout_min:g} V to "
                       f"{rules.vout_max:g} V with {rules.phase_margin_min:g} deg of phase "
                       f"margin ({'; '.join(tried[-6:])})")
@@ -641,14 +869,15 @@ def predict(sizing, tables, conditions, window, step, points=101):
             "ota.current_ua":   op.supply * 1e6,
         }
         for phase in (1, 2):
-            ugf, margin = crossover(FREQUENCIES, loop_gain(sizing.groups, op, where.loads, phase))
+            ugf, margin = crossover(FREQUENCIES, loop_gain(sizing.groups, op, tables[name],
+                                                           where.loads, phase, where.vdd))
             figures[f"ota.ugf{phase}_hz"] = ugf
             figures[f"ota.pm{phase}_deg"] = margin
-        figures["ota.settling_pct"] = 100 * settling_error(sizing.groups, op, where.loads,
-                                                           window, step)
+        figures["ota.settling_pct"] = 100 * settling_error(sizing.groups, op, tables[name],
+                                                           where, window, step)
         variant = quartered(sizing.groups, rules.finger_max)
         op = operating_point(variant, tables[name], where)
         figures["ota_input_quarter.settling_pct"] = 100 * settling_error(
-            variant, op, where.loads, window, step)
+            variant, op, tables[name], where, window, step)
         rows += [(figure, name, value) for figure, value in figures.items()]
     return rows

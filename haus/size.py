@@ -63,7 +63,7 @@ def conditions(spec, unit):
         cap = unit.capacitance[corner.passives]
         loads = ota.Loads(unit.counts.c * cap, unit.counts.c1 * cap, unit.counts.cl * cap,
                           params["cload"])
-        found[corner.name] = ota.Conditions(corner.name, corner.vdd, params["vcm"],
+        found[corner.name] = ota.Conditions(corner.name, corner.process, corner.vdd, params["vcm"],
                                             spec["bias.ibias"], loads)
     if SIZING_CORNER not in found:
         raise StepError(f"{path}: no corner named {SIZING_CORNER} to size at")
@@ -183,7 +183,7 @@ def close(sizing, ratio):
     if groups["ncasb"].w * ratio < ota.KIT_MIN_WIDTH:
         # the vbnc diode is already at the least width: it and its source keep their size
         keep |= {"ncasb", "pbias"}
-    scaled = ota.scaled(groups, ratio, keep=keep, finger_max=sizing.rules.finger_max)
+    scaled = ota.scaled(groups, ratio, keep=keep)
     return ota.Sizing(scaled, sizing.rules, sizing.corner, sizing.gm * ratio,
                       sizing.ugf_needed, sizing.notes + [f"closing ratio {ratio:.4f}"])
 

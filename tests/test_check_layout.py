@@ -61,7 +61,7 @@ def membrane():
 @pytest.fixture(scope="session")
 def clean(tmp_path_factory):
     where = project_copy(tmp_path_factory.mktemp("clean") / "project")
-    result = run(["make", "layout"], where)
+    result = run(["make", "array"], where)
     assert result.returncode == 0, result.stdout + result.stderr
     return where
 

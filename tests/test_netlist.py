@@ -234,7 +234,7 @@ def test_missing_xschem_folder(stand_in, monkeypatch, tmp_path):
 
 def test_command_reports_failure(stand_in, monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("MODE", "cut")
-    assert netlist.main([str(stand_in), "--out", str(tmp_path / "out"), "--subckt"]) == 1
+    assert netlist.main([str(stand_in), "--out", str(tmp_path / "out"), "--subckt"]) == 2
     assert "cut off" in capsys.readouterr().err
 
 

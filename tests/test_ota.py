@@ -34,6 +34,19 @@ def test_scaling_keeps_the_reference():
     scaled = ota.scaled(groups, 1.5)
     assert scaled["nref"] == groups["nref"]
     assert scaled["tail"].w == 3.0 and scaled["in"].w == 3.0 and scaled["in"].nf == 2
+    with pytest.raises(ota.SizingError, match="tail: scaled by 0.2000"):
+        ota.scaled(groups, 0.2)
+
+
+def test_a_mirror_shares_one_finger():
+    members = ota.family({"nref": 4.08, "tail": 2.58, "nbias": 0.64}, 3, 2.0)
+    fingers = {group.finger for group in members.values()}
+    assert len(fingers) == 1 and fingers.pop() >= ota.KIT_MIN_WIDTH
+    assert members["nbias"].nf >= 1 and members["nref"].nf > members["tail"].nf
+    # within the rounding of one finger in the best of four splits
+    assert members["tail"].w / members["nref"].w == pytest.approx(2.58 / 4.08, rel=0.1)
+    with pytest.raises(ota.SizingError, match="nbias: 0.410 um is below"):
+        ota.family({"nref": 4.08, "nbias": 0.41}, 3, 2.0)
 
 
 # ----------------------------------------------------------------------
@@ -134,13 +147,28 @@ def test_sizing_keeps_its_rules(sized):
 def test_settling_of_the_sized_pair_at_ss(sized):
     loaded, where, tables, the_rules, sizing = sized
     op = ota.operating_point(sizing.groups, tables["ss"], where["ss"])
-    caps = ota.capacitances(sizing.groups, op)
-    beta, load = where["ss"].loads.phase2(caps["vg"], caps["out"])
-    gm = op.gm("in", op.currents["in"])
-    # no slewing for the row's step: the error is exp(-T/tau)
-    expected = math.exp(-the_rules.window * beta * gm / load)
-    assert ota.settling_error(sizing.groups, op, where["ss"].loads, the_rules.window,
+    ugf, _ = ota.crossover(ota.FREQUENCIES, ota.loop_gain(sizing.groups, op, tables["ss"],
+                                                          where["ss"].loads, 2, where["ss"].vdd))
+    # no slewing for the row's step: the error is exp(-T/tau), tau = 1/(2 pi ugf)
+    expected = math.exp(-the_rules.window * 2 * math.pi * ugf)
+    assert ota.settling_error(sizing.groups, op, tables["ss"], where["ss"], the_rules.window,
                               loaded["design.weight"] * 0.4) == pytest.approx(expected)
+
+
+def test_gain_against_the_cascode_formula(sized):
+    # gm1 (Rdown || Rup), each side a cascode over its source, by hand
+    loaded, where, tables, the_rules, sizing = sized
+    op = ota.operating_point(sizing.groups, tables["tt"], where["tt"])
+    cas, src, current_in = op.currents["cas"], op.currents["src"], op.currents["in"]
+    gm4 = op.gm("ncas", cas) * (1 + op.points["ncas"].gmb_gm)
+    g4, g6 = op.gds("ncas", cas), op.gds("nmir", cas)
+    down = 1 / g4 + 1 / g6 + gm4 / (g4 * g6)
+    gm4 = op.gm("pcas", cas) * (1 + op.points["pcas"].gmb_gm)
+    g4, source = op.gds("pcas", cas), 1 / (op.gds("psrc", src) + op.gds("in", current_in))
+    up = 1 / g4 + source + gm4 * source / g4
+    by_hand = op.gm("in", current_in) * down * up / (down + up)
+    network = ota.open_loop_gain(sizing.groups, op, tables["tt"], where["tt"].vdd)
+    assert 20 * math.log10(network / by_hand) == pytest.approx(0, abs=1.0)
 
 
 def test_gain_picks_the_least_level(sized):
@@ -156,7 +184,8 @@ def test_gain_picks_the_least_level(sized):
 
 def test_a_rule_past_its_limit_is_refused(sized):
     loaded, where, tables, the_rules, sizing = sized
-    narrow = dict(sizing.groups, nbias=dataclasses.replace(sizing.groups["nbias"], w=0.40))
+    nbias = sizing.groups["nbias"]
+    narrow = dict(sizing.groups, nbias=dataclasses.replace(nbias, w=0.40 * nbias.nf))
     with pytest.raises(ota.SizingError, match="nbias: finger 0.400 um"):
         ota.check_rules(ota.Sizing(narrow, the_rules, "ss", sizing.gm, sizing.ugf_needed),
                         tables, where)

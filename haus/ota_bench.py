@@ -1,0 +1,509 @@
+# ----------------------------------------------------------------------
+# ota_bench.py  DC and loop-gain benches of the OTA
+# ----------------------------------------------------------------------
+
+import argparse
+import csv
+import math
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist, ngspice, spec
+
+ROOT     = Path(__file__).resolve().parents[1]
+BENCHES  = ROOT / "benches"
+XSCHEM   = ROOT / "xschem"
+
+GAIN_MIN_DB = 60.0     # dB, default of ota.gain_min_db
+BENCH_NAMES = ("tb_ota_dc", "tb_ota_loop")
+PHASES      = (1, 2)
+
+DC_DATA         = "tb_ota_dc.txt"
+LOOP_VOLTAGE    = "tb_ota_loop_voltage.txt"
+LOOP_CURRENT    = "tb_ota_loop_current.txt"
+
+# wrdata writes a complex vector as two columns under one name
+DC_COLUMNS      = ("v-sweep", "v(out)", "i(vdd)")
+VOLTAGE_COLUMNS = ("frequency", "v(vg1)", "v(vg1)", "v(inn1)", "v(inn1)",
+                   "v(vg2)", "v(vg2)", "v(inn2)", "v(inn2)")
+CURRENT_COLUMNS = ("frequency", "i(vinj1)", "i(vinj1)", "i(vprobe1)", "i(vprobe1)",
+                   "i(vinj2)", "i(vinj2)", "i(vprobe2)", "i(vprobe2)")
+
+UNITS = {
+    "ota.gain_db":      "dB",
+    "ota.swing_low_v":  "V",
+    "ota.swing_high_v": "V",
+    "ota.current_ua":   "uA",
+    "ota.ugf1_hz":      "Hz",
+    "ota.pm1_deg":      "deg",
+    "ota.ugf2_hz":      "Hz",
+    "ota.pm2_deg":      "deg",
+}
+
+ROWS = re.compile(r"^haus: (\w+) rows (\d+)\s*$", re.M)
+OP   = re.compile(r"^haus: op (out[12]) (\S+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class DcResult:
+    gain_db: float         # least gain with the output in the range
+    swing_low_v: float
+    swing_high_v: float
+    current_ua: float      # out of the vdd source, output at vcm
+
+
+@dataclass(frozen=True)
+class LoopResult:
+    ugf_hz: float
+    pm_deg: float
+
+
+@dataclass(frozen=True)
+class Netlists:
+    ota: Path
+    cap_array: Path
+    params: Path
+
+
+# ----------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------
+
+def expected_rows(log_text, key, where="ngspice.log"):
+    """Row count that the control script echoed for one data file."""
+    counts = [int(match.group(2)) for match in ROWS.finditer(log_text) if match.group(1) == key]
+    if len(counts) != 1:
+        raise BenchError(f"{where}: {len(counts)} 'haus: {key} rows' lines, expected one")
+    return counts[0]
+
+
+def read_table(path, columns, rows):
+    """A wrdata file as an array, with its header, shape and numbers checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: data file missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise BenchError(f"{path}: data file is empty")
+    header = tuple(lines[0].split())
+    if header != tuple(columns):
+        raise BenchError(f"{path}: columns {' '.join(header)!r}, expected {' '.join(columns)!r}")
+
+    data = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(columns):
+            raise BenchError(f"{path}:{number}: {len(words)} fields, expected {len(columns)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot parse {line.strip()[:80]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: value not finite in {line.strip()[:80]!r}")
+        data.append(values)
+    if len(data) != rows:
+        raise BenchError(f"{path}: {len(data)} rows, the run wrote {rows}")
+    if rows < 3:
+        raise BenchError(f"{path}: {rows} rows are too few to measure")
+    table = np.array(data)
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise BenchError(f"{path}: the sweep column does not rise strictly")
+    return table
+
+
+# ----------------------------------------------------------------------
+# DC gain, swing and current
+# ----------------------------------------------------------------------
+
+def _level_index(vout, level):
+    """Index k with vout[k] >= level > vout[k + 1], or None."""
+    above = vout >= level
+    found = np.nonzero(above[:-1] & ~above[1:])[0]
+    return int(found[0]) if len(found) else None
+
+
+def _at_level(vout, values, k, level):
+    fraction = (vout[k] - level) / (vout[k] - vout[k + 1])
+    return values[k] + fraction * (values[k + 1] - values[k])
+
+
+def measure_dc(sweep, vout, supply, vcm, vout_min, vout_max, gain_min_db=GAIN_MIN_DB):
+    """Gain, swing and current from a falling transfer curve vout(inn).
+
+    sweep is inn - inp in V, supply the current i(vdd) in A (negative when
+    the source delivers).
+    """
+    sweep, vout, supply = (np.asarray(array, dtype=float) for array in (sweep, vout, supply))
+    if not (len(sweep) == len(vout) == len(supply)) or len(sweep) < 3:
+        raise BenchError("transfer curve: columns of unequal length or fewer than 3 points")
+    if not np.all(np.diff(sweep) > 0):
+        raise BenchError("transfer curve: the sweep does not rise strictly")
+    if not vout_min < vcm < vout_max:
+        raise BenchError(f"transfer curve: vcm {vcm:g} V is not inside {vout_min:g} V to "
+                         f"{vout_max:g} V")
+
+    # first falling crossings of the range ends and of vcm
+    top = _level_index(vout, vout_max)
+    bottom = _level_index(vout, vout_min)
+    middle = _level_index(vout, vcm)
+    if top is None or bottom is None or middle is None or not top <= middle <= bottom:
+        raise BenchError(f"transfer curve: the output runs from {vout[0]:.4g} V to "
+                         f"{vout[-1]:.4g} V and does not fall through {vout_max:g} V and "
+                         f"{vout_min:g} V, so the sweep does not reach past the range or the "
+                         f"output rises with inn")
+    inside = slice(top, bottom + 2)
+    if not np.all(np.diff(vout[inside]) < 0):
+        raise BenchError(f"transfer curve: the output does not fall steadily between "
+                         f"{vout_max:g} V and {vout_min:g} V")
+
+    slope = -np.gradient(vout, sweep)
+    with np.errstate(divide="ignore"):
+        gain_db = np.where(slope > 0, 20 * np.log10(np.where(slope > 0, slope, 1.0)), -np.inf)
+
+    # least gain over the range, ends interpolated
+    candidates = [_at_level(vout, gain_db, top, vout_max),
+                  _at_level(vout, gain_db, bottom, vout_min)]
+    candidates += list(gain_db[top + 1:bottom + 1])
+    least = float(min(candidates))
+
+    # swing: walk out from vcm while the gain holds
+    if _at_level(vout, gain_db, middle, vcm) < gain_min_db:
+        raise BenchError(f"transfer curve: gain at vcm is below {gain_min_db:g} dB, so the swing "
+                         f"is undefined")
+    high = middle
+    while gain_db[high] >= gain_min_db:
+        high -= 1
+        if high < 0:
+            raise BenchError(f"transfer curve: gain stays at or above {gain_min_db:g} dB up to the "
+                             f"start of the sweep ({vout[0]:.4g} V); widen the sweep")
+    low = middle + 1
+    while gain_db[low] >= gain_min_db:
+        low += 1
+        if low == len(vout):
+            raise BenchError(f"transfer curve: gain stays at or above {gain_min_db:g} dB down to "
+                             f"the end of the sweep ({vout[-1]:.4g} V); widen the sweep")
+
+    def crossing(outer, inner):
+        fraction = (gain_min_db - gain_db[outer]) / (gain_db[inner] - gain_db[outer])
+        if not math.isfinite(fraction):
+            return float(vout[inner])
+        return float(vout[outer] + fraction * (vout[inner] - vout[outer]))
+
+    current = -float(_at_level(vout, supply, middle, vcm))
+    return DcResult(least, crossing(low, low - 1), crossing(high, high + 1), current * 1e6)
+
+
+def read_dc(folder, log_text, vcm, vout_min, vout_max, gain_min_db=GAIN_MIN_DB):
+    folder = Path(folder)
+    rows = expected_rows(log_text, "dc", folder / "ngspice.log")
+    table = read_table(folder / DC_DATA, DC_COLUMNS, rows)
+    try:
+        return measure_dc(table[:, 0], table[:, 1], table[:, 2], vcm, vout_min, vout_max,
+                          gain_min_db)
+    except BenchError as error:
+        raise BenchError(f"{folder / DC_DATA}: {error}") from None
+
+
+# ----------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current return ratios of the double injection."""
+    tv, ti = np.asarray(voltage_ratio), np.asarray(current_ratio)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def measure_loop(frequency, loop):
+    """Unity-gain frequency and phase margin of a loop gain T(f).
+
+    T is the loop gain of negative feedback, so it is positive at low
+    frequency. The phase starts within -270 to 90 degrees, so a loop that is
+    positive feedback at low frequency starts near -180 degrees and reads as
+    a margin near or below zero.
+    """
+    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    if len(frequency) != len(loop) or len(frequency) < 3:
+        raise BenchError("loop gain: columns of unequal length or fewer than 3 points")
+    if not (np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+        raise BenchError("loop gain: frequencies are not positive and rising")
+    magnitude = np.abs(loop)
+    if not (np.all(np.isfinite(loop)) and np.all(magnitude > 0)):
+        raise BenchError("loop gain: a value is zero or not finite")
+
+    level = np.log(magnitude)
+    above = level > 0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) != 1:
+        raise BenchError(f"loop gain: |T| crosses 1 {len(crossings)} times between "
+                         f"{frequency[0]:.3g} Hz and {frequency[-1]:.3g} Hz, expected once")
+    k = int(crossings[0])
+    if not above[k]:
+        raise BenchError(f"loop gain: |T| rises through 1 near {frequency[k]:.3g} Hz")
+
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    start = math.degrees(np.angle(loop[0]))
+    if start > 90:
+        start -= 360
+    phase += start - phase[0]
+
+    fraction = level[k] / (level[k] - level[k + 1])
+    log_f = np.log(frequency)
+    ugf = math.exp(log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
+    at_ugf = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return LoopResult(ugf, float(180 + at_ugf))
+
+
+def _complex(table, column):
+    return table[:, column] + 1j * table[:, column + 1]
+
+
+def read_loop(folder, log_text, vout_min, vout_max):
+    """Loop gain of both phases from the injection runs of one folder."""
+    folder = Path(folder)
+    where = folder / "ngspice.log"
+    levels = dict(OP.findall(log_text))
+    for phase in PHASES:
+        name = f"out{phase}"
+        try:
+            level = float(levels[name])
+        except (KeyError, ValueError):
+            raise BenchError(f"{where}: no operating point of {name}") from None
+        if not vout_min <= level <= vout_max:
+            raise BenchError(f"{where}: phase {phase} output sits at {level:.4g} V, outside "
+                             f"{vout_min:g} V to {vout_max:g} V, so the loop has no valid "
+                             f"operating point")
+
+    voltage = read_table(folder / LOOP_VOLTAGE, VOLTAGE_COLUMNS,
+                         expected_rows(log_text, "voltage", where))
+    current = read_table(folder / LOOP_CURRENT, CURRENT_COLUMNS,
+                         expected_rows(log_text, "current", where))
+    if voltage.shape != current.shape or not np.array_equal(voltage[:, 0], current[:, 0]):
+        raise BenchError(f"{folder}: the voltage and current runs have different frequencies")
+
+    results = {}
+    for phase in PHASES:
+        column = 1 + 4 * (phase - 1)
+        # Vinj runs from the array's vg (return) to inn (forward), Iinj feeds the node between
+        # Vinj and Vprobe: i(Vinj) flows into the network, i(Vprobe) into the OTA
+        voltage_ratio = -_complex(voltage, column) / _complex(voltage, column + 2)
+        current_ratio = _complex(current, column) / _complex(current, column + 2)
+        try:
+            results[phase] = measure_loop(voltage[:, 0], middlebrook(voltage_ratio, current_ratio))
+        except BenchError as error:
+            raise BenchError(f"{folder}: phase {phase}: {error}") from None
+    return results
+
+
+# ----------------------------------------------------------------------
+# Testbench netlists and run folders
+# ----------------------------------------------------------------------
+
+def strip_subckt(text, name):
+    """The netlist without the .subckt block that xschem wrote for name."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().startswith(".subckt ") and line.split()[1].lower() == name]
+    if len(heads) > 1:
+        raise BenchError(f"testbench netlist: {len(heads)} .subckt {name} blocks")
+    if not heads:
+        return text
+    first = heads[0]
+    last = next((index for index in range(first, len(lines))
+                 if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"), None)
+    if last is None:
+        raise BenchError(f"testbench netlist: .subckt {name} has no .ends")
+    while first > 0 and (lines[first - 1].startswith("* expanding")
+                         or lines[first - 1].startswith("** sym_path:")
+                         or lines[first - 1].startswith("** sch_path:")):
+        first -= 1
+    return "\n".join(lines[:first] + lines[last + 1:]) + "\n"
+
+
+def testbench(name, folder):
+    """Netlists xschem/NAME.sch into folder for the run folders to include.
+
+    xschem 3.4.7 writes the subcircuit of ota.sch below the testbench and
+    ignores instance attributes that would stop it (spice_stop, and
+    spice_sym_def with schematic, which crashes it), so that block is cut
+    here. The run folder's ota.spice takes its place, so one netlist serves
+    the schematic and the extracted OTA.
+    """
+    path = netlist.netlist(XSCHEM / f"{name}.sch", folder)
+    text = strip_subckt(path.read_text(), "ota")
+    if ".include ota.spice" not in text:
+        raise BenchError(f"{path}: the testbench does not include ota.spice")
+    stripped = Path(folder) / f"{name}.deck.spice"
+    stripped.write_text(text)
+    return text
+
+
+def _copy(source, target):
+    source = Path(source)
+    if not source.is_file():
+        raise BenchError(f"{source}: netlist missing")
+    shutil.copyfile(source, target)
+
+
+def stage(folder, corner, name, deck, netlists):
+    """Fills a run folder with the files that the testbench netlist includes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (DC_DATA, LOOP_VOLTAGE, LOOP_CURRENT):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "corner.spice").write_text(corner.header())
+    _copy(netlists.params, folder / "membrane.param")
+    _copy(netlists.ota, folder / "ota.spice")
+    _copy(netlists.cap_array, folder / "cap_array.spice")
+    _copy(BENCHES / f"{name}.control", folder / f"{name}.control")
+    return deck, folder, f"{name}.spice"
+
+
+def _timed(job):
+    deck, folder, name = job
+    start = time.monotonic()
+    log = ngspice.run(deck, folder, name)
+    return log, time.monotonic() - start
+
+
+def _param(corner, name):
+    values = dict(corner.params)
+    if name not in values:
+        raise BenchError(f"corner {corner.name}: no parameter {name}")
+    return float(values[name])
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def loop_at(corner, phase, netlists, folder, deck=None):
+    """Loop gain of one phase at one corner, for the closing step of the sizing.
+
+    Both phases share one run, so the other is measured as well and dropped.
+    """
+    if phase not in PHASES:
+        raise BenchError(f"no phase {phase!r}, expected 1 or 2")
+    folder = Path(folder)
+    deck = deck or testbench("tb_ota_loop", folder)
+    job = stage(folder / f"{corner.name}_loop", corner, "tb_ota_loop", deck, netlists)
+    log, _ = _timed(job)
+    return read_loop(job[1], log, 0.0, corner.vdd)[phase]
+
+
+def run_benches(corners, netlists, folder, vout_min, vout_max, gain_min_db=GAIN_MIN_DB,
+                benches=BENCH_NAMES, workers=2):
+    """Runs the benches at every corner; returns the rows of measured.csv and run times."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    decks = {name: testbench(name, folder) for name in benches}
+    jobs, keys = [], []
+    for corner in corners:
+        for name in benches:
+            jobs.append(stage(folder / corner.name / name, corner, name, decks[name], netlists))
+            keys.append((corner, name))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        done = list(pool.map(_timed, jobs))
+
+    rows, times = [], []
+    for (corner, name), (_, run_folder, _), (log, seconds) in zip(keys, jobs, done):
+        times.append((corner.name, name, seconds))
+        if name == "tb_ota_dc":
+            result = read_dc(run_folder, log, _param(corner, "vcm"), vout_min, vout_max,
+                             gain_min_db)
+            rows += [("ota.gain_db", corner.name, result.gain_db),
+                     ("ota.swing_low_v", corner.name, result.swing_low_v),
+                     ("ota.swing_high_v", corner.name, result.swing_high_v),
+                     ("ota.current_ua", corner.name, result.current_ua)]
+        else:
+            result = read_loop(run_folder, log, vout_min, vout_max)
+            for phase in PHASES:
+                rows += [(f"ota.ugf{phase}_hz", corner.name, result[phase].ugf_hz),
+                         (f"ota.pm{phase}_deg", corner.name, result[phase].pm_deg)]
+    return rows, times
+
+
+def write_measured(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["figure", "corner", "value", "unit"])
+        for figure, corner, value in rows:
+            writer.writerow([figure, corner, f"{value:.6g}", UNITS[figure]])
+    return path
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="haus ota-bench",
+                                     description="DC and loop-gain benches of the OTA")
+    parser.add_argument("spec", help="spec file; names the limits file and the output range")
+    parser.add_argument("--out", required=True, help="folder of the runs and measured.csv")
+    parser.add_argument("--params", help=".param include (default build/CHIP/membrane.param)")
+    parser.add_argument("--ota", help="OTA netlist (default: xschem/ota.sch, netlisted)")
+    parser.add_argument("--cap-array", help="array netlist (default build/CHIP/cap_array/"
+                                            "cap_array.spice)")
+    parser.add_argument("--corners", help="comma-separated corners (default: all of the lock)")
+    parser.add_argument("--bench", choices=("dc", "loop", "all"), default="all")
+    parser.add_argument("--gain-min-db", type=float,
+                        help=f"gain that bounds the swing (default ota.gain_min_db, else "
+                             f"{GAIN_MIN_DB:g})")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    args = parser.parse_args(argv)
+
+    try:
+        loaded = spec.load(args.spec)
+        chip = ROOT / "build" / loaded.name
+        out = Path(args.out)
+        limits = Path(loaded["design.limits"])
+        if not limits.is_absolute():
+            limits = ROOT / limits
+        corners = ngspice.corners_of(limits)
+        if args.corners:
+            wanted = args.corners.split(",")
+            unknown = [name for name in wanted if name not in {c.name for c in corners}]
+            if unknown:
+                raise BenchError(f"{limits}: no corner {unknown[0]}")
+            corners = [corner for corner in corners if corner.name in wanted]
+
+        ota = Path(args.ota) if args.ota else netlist.netlist(XSCHEM / "ota.sch", out,
+                                                              subckt=True)
+        netlists = Netlists(ota, Path(args.cap_array or chip / "cap_array" / "cap_array.spice"),
+                            Path(args.params or chip / "membrane.param"))
+        gain_min_db = args.gain_min_db
+        if gain_min_db is None:
+            gain_min_db = loaded.values.get("ota.gain_min_db", GAIN_MIN_DB)
+        benches = BENCH_NAMES if args.bench == "all" else (f"tb_ota_{args.bench}",)
+
+        rows, times = run_benches(corners, netlists, out, loaded["output.vout_min"],
+                                  loaded["output.vout_max"], gain_min_db, benches, args.jobs)
+        path = write_measured(out / "measured.csv", rows)
+    except (BenchError, ngspice.SimulationError, netlist.NetlistError, spec.SpecError) as error:
+        print(f"ota-bench: {error}", file=sys.stderr)
+        return 2
+
+    for corner, name, seconds in times:
+        print(f"ota-bench: {corner:3} {name:12} {seconds:6.1f} s")
+    for figure, corner, value in rows:
+        print(f"{figure:18} {corner:3} {value:12.6g} {UNITS[figure]}")
+    print(f"ota-bench: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
