@@ -14,8 +14,10 @@ OTA       = $(CHIPDIR)/ota
 BENCH     = $(CHIPDIR)/ota_bench
 TABLES    = build/tables
 
-.PHONY: all install tables emit size netlists array ota layout check-layout extract \
-        ota-benches compare review-probes signoff test clean
+.SECONDARY:
+
+.PHONY: all install tables emit first size netlists array ota layout check-layout extract \
+        predictions ota-benches compare review-probes signoff test clean
 
 all: install compare signoff
 
@@ -61,44 +63,72 @@ check-layout: array
 	$(HAUS) check-layout $(ARRAY)/cap_array.gds --spec $(SPEC)
 
 # ----------------------------------------------------------------------
-# OTA: sizing, netlists and layout
+# OTA: sizing in two passes, netlists and layout
 # ----------------------------------------------------------------------
+#
+# The first pass sizes the OTA from the tables alone and draws it. The
+# second closes the sizing with one run of the loop bench at ss on the first
+# layout's extraction and the array's, so the wiring of both is counted, and
+# draws the OTA again at its final size.
+
+FIRST     = $(CHIPDIR)/first
+EXTRACTED = $(CHIPDIR)/extracted
+SIZING_INPUTS = $(SPEC) $(TABLES)/.built $(wildcard haus/*.py haus/templates/*)
+
+first: $(FIRST)/extracted/ota.spice
+
+$(FIRST)/membrane.param: $(SIZING_INPUTS)
+	$(HAUS) size $(SPEC) --tables $(TABLES) --out $(FIRST) --first
 
 size: $(CHIPDIR)/membrane.param
 
-$(CHIPDIR)/membrane.param: $(SPEC) $(TABLES)/.built $(ARRAY)/cap_array.tcl xschem/ota.sch \
-                           xschem/tb_ota_loop.sch benches/tb_ota_loop.control \
-                           $(wildcard haus/*.py haus/templates/*)
-	$(HAUS) size $(SPEC) --tables $(TABLES) --out $(CHIPDIR)
+$(CHIPDIR)/membrane.param: $(SIZING_INPUTS) $(FIRST)/extracted/ota.spice \
+                           $(EXTRACTED)/cap_array.spice xschem/tb_ota_loop.sch \
+                           benches/tb_ota_loop.control
+	$(HAUS) size $(SPEC) --tables $(TABLES) --out $(CHIPDIR) \
+	    --ota-netlist $(FIRST)/extracted/ota.spice --array $(EXTRACTED)/cap_array.spice
 
 netlists: $(OTA)/ota_lvs.spice
 
-$(OTA)/ota_lvs.spice: $(CHIPDIR)/membrane.param xschem/ota.sch xschem/ota.sym
-	$(HAUS) netlist xschem/ota.sch --out $(OTA) --subckt --params $(CHIPDIR)/membrane.param
+%/ota/ota_lvs.spice: %/membrane.param xschem/ota.sch xschem/ota.sym
+	$(HAUS) netlist xschem/ota.sch --out $*/ota --subckt --params $*/membrane.param
 
 ota: $(OTA)/ota.gds
 
-$(OTA)/ota.gds: mag/ota.tcl $(CHIPDIR)/membrane.param
-	mkdir -p $(OTA)
-	rm -f $(OTA)/*.mag $@
-	cd $(OTA) && OTA_PARAMS=../membrane_params.tcl \
+%/ota/ota.gds: mag/ota.tcl %/membrane.param
+	mkdir -p $*/ota
+	rm -f $*/ota/*.mag $@
+	cd $*/ota && OTA_PARAMS=../membrane_params.tcl \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/mag/ota.tcl > magic.log 2>&1
-	! grep -E "^Error|invalid command|Unrecognized layer" $(OTA)/magic.log
+	! grep -E "^Error|invalid command|Unrecognized layer" $*/ota/magic.log
 	test -s $@
 
 layout: array ota
 
 # ----------------------------------------------------------------------
-# OTA benches on the schematic and on the extracted netlists
+# Extraction, predictions with the wiring, OTA benches
 # ----------------------------------------------------------------------
 
-# signoff writes every extraction to build/extracted, so each chip keeps a copy
-extract: $(CHIPDIR)/extracted/ota.spice
+# signoff's logs of each extraction go to a folder of their own
+extract: $(EXTRACTED)/ota.spice $(EXTRACTED)/cap_array.spice
 
-$(CHIPDIR)/extracted/ota.spice: $(OTA)/ota.gds $(OTA)/ota_lvs.spice $(ARRAY)/cap_array.gds
-	signoff extract signoff/$(CHIP).toml ota cap_array
-	mkdir -p $(CHIPDIR)/extracted
-	cp build/extracted/ota.spice build/extracted/cap_array.spice $(CHIPDIR)/extracted/
+$(EXTRACTED)/cap_array.spice: $(ARRAY)/cap_array.gds
+	signoff extract signoff/$(CHIP).toml cap_array --to $(EXTRACTED) \
+	    --out build/extraction/$(CHIP)/cap_array
+
+$(FIRST)/extracted/ota.spice: $(FIRST)/ota/ota.gds $(FIRST)/ota/ota_lvs.spice
+	signoff extract signoff/$(CHIP).toml ota -D ota_dir=$(FIRST)/ota --to $(FIRST)/extracted \
+	    --out build/extraction/$(CHIP)/first
+
+$(EXTRACTED)/ota.spice: $(OTA)/ota.gds $(OTA)/ota_lvs.spice
+	signoff extract signoff/$(CHIP).toml ota --to $(EXTRACTED) --out build/extraction/$(CHIP)/ota
+
+predictions: $(CHIPDIR)/predictions_extracted.csv
+
+$(CHIPDIR)/predictions_extracted.csv: $(CHIPDIR)/membrane.param $(EXTRACTED)/ota.spice \
+                                      $(EXTRACTED)/cap_array.spice
+	$(HAUS) predict $(SPEC) --tables $(TABLES) --sizing $(CHIPDIR)/sizing.json \
+	    --ota-netlist $(EXTRACTED)/ota.spice --array $(EXTRACTED)/cap_array.spice --out $@
 
 ota-benches: $(BENCH)/schematic/measured.csv $(BENCH)/extracted/measured.csv
 
@@ -107,15 +137,19 @@ $(BENCH)/schematic/measured.csv: $(OTA)/ota_lvs.spice $(wildcard benches/*) \
 	$(HAUS) ota-bench $(SPEC) --ota $(OTA)/ota.spice --cap-array $(ARRAY)/cap_array.spice \
 	    --params $(CHIPDIR)/membrane.param --out $(BENCH)/schematic
 
-$(BENCH)/extracted/measured.csv: $(CHIPDIR)/extracted/ota.spice $(wildcard benches/*) \
-                                 xschem/tb_ota_dc.sch xschem/tb_ota_loop.sch
-	$(HAUS) ota-bench $(SPEC) --ota $(CHIPDIR)/extracted/ota.spice \
-	    --cap-array $(CHIPDIR)/extracted/cap_array.spice \
+$(BENCH)/extracted/measured.csv: $(EXTRACTED)/ota.spice $(EXTRACTED)/cap_array.spice \
+                                 $(wildcard benches/*) xschem/tb_ota_dc.sch xschem/tb_ota_loop.sch
+	$(HAUS) ota-bench $(SPEC) --ota $(EXTRACTED)/ota.spice --cap-array $(EXTRACTED)/cap_array.spice \
 	    --params $(CHIPDIR)/membrane.param --out $(BENCH)/extracted
 
-compare: ota-benches
-	$(HAUS) compare $(CHIPDIR)/predictions.csv $(BENCH)/schematic/measured.csv \
-	    $(BENCH)/extracted/measured.csv
+# the schematic against the tables' predictions, the extraction against the
+# same with its wiring; both tables are printed before either verdict stops make
+compare: ota-benches predictions
+	status=0; \
+	$(HAUS) compare $(CHIPDIR)/predictions.csv $(BENCH)/schematic/measured.csv || status=1; \
+	$(HAUS) compare $(CHIPDIR)/predictions_extracted.csv $(BENCH)/extracted/measured.csv \
+	    || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Studies

@@ -63,7 +63,7 @@ def _tables(args):
 
 def _size(args):
     from pathlib import Path
-    from . import netlist, ngspice, ota_bench, size
+    from . import netlist, ngspice, ota_bench, size, strays
 
     loaded = spec.load(args.spec)
     out = Path(args.out or f"build/{loaded.name}")
@@ -72,19 +72,40 @@ def _size(args):
 
     def measure(sizing, folder):
         corners = {corner.name: corner for corner in ngspice.corners_of(loaded["design.limits"])}
-        ota_netlist = netlist.netlist(schematic, folder, subckt=True)
+        if args.ota_netlist:
+            ota_netlist = Path(args.ota_netlist)
+        else:
+            ota_netlist = netlist.netlist(schematic, folder, subckt=True)
         netlists = ota_bench.Netlists(ota_netlist, array, folder / "membrane.param")
         return ota_bench.loop_at(corners[sizing.corner], 2, netlists, folder).ugf_hz
 
-    sizing, rows, closing = size.run(loaded, args.tables, out, measure)
-    print(f"size: closing at {closing['corner']}, phase 2: {closing['ugf_needed_hz'] / 1e6:.3f} MHz "
-          f"needed, {closing['ugf_measured_hz'] / 1e6:.3f} MHz measured, currents times "
-          f"{closing['ratio']:.4f}")
+    if args.first:
+        sizing, rows, closing = size.run(loaded, args.tables, out)
+        print("size: first sizing from the tables, not closed")
+    else:
+        # the wiring of what the closing run simulates; a schematic has none
+        wiring = strays.load(args.ota_netlist, array)
+        sizing, rows, closing = size.run(loaded, args.tables, out, measure, wiring)
+        print(f"size: closing at {closing['corner']}, phase 2, on "
+              f"{args.ota_netlist or 'the schematic'} and {array}: "
+              f"{closing['ugf_needed_hz'] / 1e6:.3f} MHz needed, "
+              f"{closing['ugf_measured_hz'] / 1e6:.3f} MHz measured, "
+              f"{closing['wiring_ff']:.0f} fF of wiring, currents times {closing['ratio']:.4f}")
     for name, group in sizing.groups.items():
         print(f"size: {name:6} {group.device:10} W {group.w:8.2f} um  L {group.l:5.2f} um  "
               f"nf {group.nf}")
     print(f"size: wrote sizing.json, membrane.param, membrane_params.tcl and predictions.csv "
           f"to {out}")
+    return 0
+
+
+def _predict(args):
+    from . import size, strays
+    loaded = spec.load(args.spec)
+    wiring = strays.load(args.ota_netlist, args.array)
+    rows = size.predict_wired(loaded, args.tables, args.sizing, wiring, args.out)
+    print(f"predict: {len(rows)} figures of {args.sizing} with "
+          f"{wiring.total() * 1e15:.0f} fF of extracted wiring, written to {args.out}")
     return 0
 
 
@@ -137,18 +158,34 @@ def main(argv=None):
     command.add_argument("spec")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", help="default build/NAME of the spec")
-    command.add_argument("--array", help="array netlist, default OUT/cap_array/cap_array.spice")
+    command.add_argument("--array", help="array netlist of the closing run, default "
+                                          "OUT/cap_array/cap_array.spice")
+    command.add_argument("--ota-netlist", help="OTA netlist of the closing run: the extraction "
+                                               "of the first sizing's layout (default: the "
+                                               "schematic)")
+    command.add_argument("--first", action="store_true",
+                         help="write the sizing from the tables alone, without the closing run")
     command.set_defaults(run=_size)
+
+    command = commands.add_parser("predict", help="predictions of a drawn sizing with its "
+                                                  "extracted wiring")
+    command.add_argument("spec")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--sizing", required=True, help="sizing.json of haus size")
+    command.add_argument("--ota-netlist", required=True, help="extracted OTA")
+    command.add_argument("--array", required=True, help="extracted array")
+    command.add_argument("--out", required=True, help="predictions file to write")
+    command.set_defaults(run=_predict)
 
     for name, (module, text) in DELEGATED.items():
         commands.add_parser(name, help=text, add_help=False)
 
     args = parser.parse_args(argv)
-    from . import gmid, netlist, ngspice, ota, ota_bench, size
+    from . import gmid, netlist, ngspice, ota, ota_bench, size, strays
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, matching.SizingError, ota.SizingError,
             size.StepError, gmid.TableError, netlist.NetlistError, ngspice.SimulationError,
-            ota_bench.BenchError) as error:
+            ota_bench.BenchError, strays.StrayError) as error:
         print(f"haus: {error}", file=sys.stderr)
         return 2

@@ -64,11 +64,11 @@ class Group:
         return self.w / self.nf
 
 
-def drawn(name, width, length, finger_max, even=False):
+def drawn(name, width, length, finger_width, even=False):
     """A group with its width split into fingers on the width grid."""
     if not math.isfinite(width) or width <= 0:
         raise SizingError(f"ota {name}: width {width:g} um")
-    fingers = max(1, round(width / finger_max))
+    fingers = max(1, round(width / finger_width))
     if even and fingers % 2 and width / (fingers + 1) >= KIT_MIN_WIDTH:
         fingers += 1
     if width / fingers < KIT_MIN_WIDTH - 1e-9:
@@ -78,7 +78,7 @@ def drawn(name, width, length, finger_max, even=False):
     return Group(name, round(finger * fingers, 4), float(length), fingers)
 
 
-def family(widths, length, finger_max):
+def family(widths, length, finger_width):
     """Members of one mirror drawn with one finger width, so their ratios hold.
 
     A width effect of the model then moves every member alike. The finger is
@@ -91,7 +91,7 @@ def family(widths, length, finger_max):
                           f"{KIT_MIN_WIDTH} um")
     best = None
     for parts in range(1, 5):
-        finger = min(narrowest / parts, finger_max)
+        finger = min(narrowest / parts, finger_width)
         finger = round(round(finger / WIDTH_GRID) * WIDTH_GRID, 4)
         if finger < KIT_MIN_WIDTH:
             break
@@ -453,11 +453,12 @@ def network(groups, op, tables, vdd):
 FREQUENCIES = np.logspace(0, 11, 2201)
 
 
-def loop_gain(groups, op, tables, loads, phase, vdd, frequencies=FREQUENCIES):
+def loop_gain(groups, op, tables, loads, phase, vdd, frequencies=FREQUENCIES, strays=None):
     """Loop gain at the inverting input, by voltage and current injection there.
 
     The network side is vg and the OTA side inn, so the input's own
-    capacitance stays in the loop, as in the loop-gain testbench.
+    capacitance stays in the loop, as in the loop-gain testbench. strays
+    (haus.strays.Strays) adds the wiring of the extracted OTA and array.
     """
     net = network(groups, op, tables, vdd)
     net.capacitors.append(("vg", "out", loads.c))
@@ -465,6 +466,8 @@ def loop_gain(groups, op, tables, loads, phase, vdd, frequencies=FREQUENCIES):
         net.capacitors += [("vg", None, loads.c1 + loads.cl), ("out", None, loads.cload)]
     else:
         net.capacitors.append(("out", None, loads.cl + loads.cload))
+    if strays is not None:
+        net.capacitors += strays.capacitors(phase)
     net.conductances.append(("vg", "out", RESISTOR))
 
     matrix, index = net.matrix(frequencies)
@@ -513,11 +516,16 @@ def crossover(frequencies, ratio):
     return frequency, 180 + at
 
 
-def settling_error(groups, op, tables, conditions, window, step):
-    """Relative error after phase 2: slewing, then exp(-t/tau) at the loop's unity-gain frequency."""
+def settling_error(groups, op, tables, conditions, window, step, strays=None):
+    """Relative error after phase 2: slewing, then exp(-t/tau) at the loop's unity-gain frequency.
+
+    The slewing time counts the loads without wiring; the strays enter the
+    unity-gain frequency only.
+    """
     loads = conditions.loads
     beta, c_load = loads.phase2(gate_capacitance(groups, op), 0.0)
-    ugf, _ = crossover(FREQUENCIES, loop_gain(groups, op, tables, loads, 2, conditions.vdd))
+    ugf, _ = crossover(FREQUENCIES, loop_gain(groups, op, tables, loads, 2, conditions.vdd,
+                                              strays=strays))
     tau = 1 / (2 * math.pi * ugf)
     gm = op.gm("in", op.currents["in"])
     tail = op.currents["tail"]
@@ -582,7 +590,7 @@ class Rules:
     gain_min_db: float
     gain_margin_db: float     # kept above gain_min_db in the prediction
     cascode_margin: float     # V of drain-source voltage above saturation
-    finger_max: float         # um
+    finger_width: float       # um, aimed; a mirror may draw narrower
     vout_min: float
     vout_max: float
 
@@ -622,7 +630,7 @@ def _saturated(table, length, vds_of, gm_id, margin, vsb=0.0, iterations=50):
     raise SizingError(f"{table}: saturation voltage at L = {length:g} um does not settle")
 
 
-def _diode(table, name, target_vgs, current, first_length, finger_max):
+def _diode(table, name, target_vgs, current, first_length, finger_width):
     """A diode at the target gate voltage and its current.
 
     The diode takes the shortest length at which its fingers are as wide as
@@ -635,10 +643,10 @@ def _diode(table, name, target_vgs, current, first_length, finger_max):
     for length in lengths:
         density = table.point(length, target_vgs, 0, vgs=target_vgs).density
         if current / density >= table.width - 1e-9:
-            return drawn(name, current / density, length, finger_max), current
+            return drawn(name, current / density, length, finger_width), current
     if current / density >= KIT_MIN_WIDTH:
-        return drawn(name, current / density, lengths[-1], finger_max), current
-    return drawn(name, KIT_MIN_WIDTH, lengths[-1], finger_max), KIT_MIN_WIDTH * density
+        return drawn(name, current / density, lengths[-1], finger_width), current
+    return drawn(name, KIT_MIN_WIDTH, lengths[-1], finger_width), KIT_MIN_WIDTH * density
 
 
 def output_groups(tables, conditions, rules, lengths, current_in, vt):
@@ -649,7 +657,7 @@ def output_groups(tables, conditions, rules, lengths, current_in, vt):
     length_n, length_p = lengths
     cas, src, tail = current_in, 2 * current_in, 2 * current_in
     branch = BIAS_SHARE * current_in
-    fm = rules.finger_max
+    fm = rules.finger_width
 
     nmir, y = _saturated(n, length_n, lambda vds: vds, gm_id, margin)
     ncas = n.point(length_n, vcm - y, y, gm_id=gm_id)
@@ -725,11 +733,13 @@ def _judge(groups, tables, conditions, levels, names):
     return gain, margin, ugf
 
 
-def size(tables, conditions, rules):
+def size(tables, conditions, rules, gm_scale=1.0):
     """The OTA at the slow corner: input pair from settling, the rest from swing and gain.
 
     tables and conditions map each corner name to its tables and conditions;
-    the sizing corner is the one named 'ss'.
+    the sizing corner is the one named 'ss'. gm_scale multiplies the input
+    gm that settling asks for, and with it every current: the closing step
+    sizes the OTA anew with it, so that lengths follow the currents.
     """
     corner = "ss"
     if corner not in conditions:
@@ -742,7 +752,7 @@ def size(tables, conditions, rules):
     c_vg, c_out, vt = 0.0, 0.0, 0.3
     for _ in range(50):
         beta, c_load = slow.loads.phase2(c_vg, c_out)
-        gm = required_gm(rules, beta, c_load)
+        gm = required_gm(rules, beta, c_load) * gm_scale
         vds = vdd - 2 * rules.cascode_margin - 0.15 - vt
         try:
             length_in, width_in, current_in = input_geometry(n, gm / rules.input_gm_id, rules,
@@ -757,7 +767,7 @@ def size(tables, conditions, rules):
         c_vg = update
     else:
         raise SizingError("ota input pair: the gate capacitance at vg does not settle")
-    inputs = drawn("in", width_in, length_in, rules.finger_max, even=True)
+    inputs = drawn("in", width_in, length_in, rules.finger_width, even=True)
 
     # lengths of the NMOS and PMOS sides: the least gate area whose gain and phase
     # margin hold, judged first at the sizing corner on three levels, then everywhere
@@ -845,14 +855,18 @@ UNITS = {
 }
 
 
-def quartered(groups, finger_max):
+def quartered(groups, finger_width):
     """The ota_input_quarter variant: the input pair a quarter as wide."""
     inputs = groups["in"]
-    return dict(groups, **{"in": drawn("in", inputs.w / 4, inputs.l, finger_max, even=True)})
+    return dict(groups, **{"in": drawn("in", inputs.w / 4, inputs.l, finger_width, even=True)})
 
 
-def predict(sizing, tables, conditions, window, step, points=101):
-    """Rows (figure, corner, value) of the OTA at every corner."""
+def predict(sizing, tables, conditions, window, step, points=101, strays=None):
+    """Rows (figure, corner, value) of the OTA at every corner.
+
+    With strays the loop figures and the settling count the extracted wiring;
+    the ota_input_quarter variant takes the full pair's wiring.
+    """
     rules = sizing.rules
     levels = np.linspace(rules.vout_min, rules.vout_max, points)
     rows = []
@@ -870,14 +884,15 @@ def predict(sizing, tables, conditions, window, step, points=101):
         }
         for phase in (1, 2):
             ugf, margin = crossover(FREQUENCIES, loop_gain(sizing.groups, op, tables[name],
-                                                           where.loads, phase, where.vdd))
+                                                           where.loads, phase, where.vdd,
+                                                           strays=strays))
             figures[f"ota.ugf{phase}_hz"] = ugf
             figures[f"ota.pm{phase}_deg"] = margin
         figures["ota.settling_pct"] = 100 * settling_error(sizing.groups, op, tables[name],
-                                                           where, window, step)
-        variant = quartered(sizing.groups, rules.finger_max)
+                                                           where, window, step, strays)
+        variant = quartered(sizing.groups, rules.finger_width)
         op = operating_point(variant, tables[name], where)
         figures["ota_input_quarter.settling_pct"] = 100 * settling_error(
-            variant, op, tables[name], where, window, step)
+            variant, op, tables[name], where, window, step, strays)
         rows += [(figure, name, value) for figure, value in figures.items()]
     return rows

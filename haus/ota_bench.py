@@ -5,6 +5,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import shutil
 import sys
@@ -403,7 +404,7 @@ def loop_at(corner, phase, netlists, folder, deck=None):
 
 
 def run_benches(corners, netlists, folder, vout_min, vout_max, gain_min_db=GAIN_MIN_DB,
-                benches=BENCH_NAMES, workers=2):
+                benches=BENCH_NAMES, workers=None):
     """Runs the benches at every corner; returns the rows of measured.csv and run times."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -413,7 +414,8 @@ def run_benches(corners, netlists, folder, vout_min, vout_max, gain_min_db=GAIN_
         for name in benches:
             jobs.append(stage(folder / corner.name / name, corner, name, decks[name], netlists))
             keys.append((corner, name))
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    workers = workers or len(os.sched_getaffinity(0)) or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         done = list(pool.map(_timed, jobs))
 
     rows, times = [], []
@@ -463,7 +465,8 @@ def main(argv=None):
     parser.add_argument("--gain-min-db", type=float,
                         help=f"gain that bounds the swing (default ota.gain_min_db, else "
                              f"{GAIN_MIN_DB:g})")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int,
+                        help="ngspice runs at a time (default: the cores this process may use)")
     args = parser.parse_args(argv)
 
     try:

@@ -97,7 +97,7 @@ def rules(spec, window, step):
         gain_min_db=spec["ota.gain_min_db"],
         gain_margin_db=spec["ota.gain_margin_db"],
         cascode_margin=spec["ota.cascode_margin"],
-        finger_max=spec["ota.finger_max"],
+        finger_width=spec["ota.finger_width"],
         vout_min=spec["output.vout_min"],
         vout_max=spec["output.vout_max"])
 
@@ -167,32 +167,109 @@ def sizing_json(sizing, spec_name, tables_folder, closing, window, step):
 # The step
 # ----------------------------------------------------------------------
 
-def closing_ratio(sizing, measured_ugf):
-    """Current ratio of the closing step, floored where the input pair would narrow."""
+def closing_ratio(sizing, measured_ugf, predicted_ugf=None, rounds=8, within=0.01):
+    """Current ratio of the closing step, floored where the input pair would narrow.
+
+    predicted_ugf(groups, ratio) is the tables' unity-gain frequency of a
+    sizing scaled by ratio. With it the ratio also covers what the scaling
+    itself moves: wider devices load their own nodes, so the frequency grows
+    less than the currents. The run's measurement corrects the tables by
+    measured / predicted of the first sizing, and the ratio is found so that
+    the corrected frequency of the scaled sizing is the one needed, within
+    1 %. Where the drawn widths move the frequency in larger steps than that
+    (fingers on the 0.01 um grid, finger counts of the ibias mirror), the
+    ratio is the least that reaches the frequency needed. Without
+    predicted_ugf the ratio is needed / measured.
+    """
     if not (measured_ugf > 0 and math.isfinite(measured_ugf)):
         raise StepError(f"closing run measured a unity-gain frequency of {measured_ugf!r} Hz")
-    ratio = sizing.ugf_needed / measured_ugf
     floor = sizing.rules.input_width_min / sizing.groups["in"].w
-    return max(ratio, floor)
+    ratio = max(sizing.ugf_needed / measured_ugf, floor)
+    if predicted_ugf is None:
+        return ratio
+    correction = measured_ugf / predicted_ugf(sizing.groups, 1.0)
+    needed = sizing.ugf_needed
+
+    def reached(value):
+        frequency = correction * predicted_ugf(close(sizing, value).groups, value)
+        if not (frequency > 0 and math.isfinite(frequency)):
+            raise StepError(f"closing: the tables give {frequency!r} Hz for the scaled sizing")
+        return frequency
+
+    tried = {}
+    for _ in range(rounds):
+        tried[ratio] = reached(ratio)
+        if abs(tried[ratio] / needed - 1) < within:
+            return ratio
+        ratio = max(ratio * needed / tried[ratio], floor)
+        if ratio == floor:
+            return ratio
+    # the drawn widths move the frequency in steps; the least ratio that
+    # reaches the frequency needed is then found between the two nearest tried
+    short = [value for value, frequency in tried.items() if frequency < needed]
+    enough = [value for value, frequency in tried.items() if frequency >= needed]
+    if not short or not enough:
+        raise StepError(f"closing: the ratio did not settle in {rounds} rounds (last "
+                        f"{ratio:.4f}, {tried[max(tried)] / 1e6:.3f} MHz against "
+                        f"{needed / 1e6:.3f} MHz needed)")
+    low, high = max(short), min(enough)
+    while high - low > 1e-4 * high:
+        middle = (low + high) / 2
+        if reached(middle) >= needed:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# the NMOS mirror of ibias: one finger width for all its members
+IBIAS_MIRROR = ("nref", "tail", "nbias")
 
 
 def close(sizing, ratio):
-    """The sizing with its currents scaled by the closing ratio."""
+    """The sizing with its currents scaled by the closing ratio.
+
+    Fingers widen by the ratio, except in the mirror of ibias: its reference
+    keeps its width, so its members are drawn anew with one finger width
+    between them, as the first sizing drew them; the model's width effect
+    would otherwise move the tail's current away from the ratio.
+    """
     groups = sizing.groups
     keep = {"nref"}
     if groups["ncasb"].w * ratio < ota.KIT_MIN_WIDTH:
         # the vbnc diode is already at the least width: it and its source keep their size
         keep |= {"ncasb", "pbias"}
     scaled = ota.scaled(groups, ratio, keep=keep)
+    widths = {name: groups[name].w * (1 if name in keep else ratio) for name in IBIAS_MIRROR}
+    scaled.update(ota.family(widths, groups["nref"].l, sizing.rules.finger_width))
     return ota.Sizing(scaled, sizing.rules, sizing.corner, sizing.gm * ratio,
                       sizing.ugf_needed, sizing.notes + [f"closing ratio {ratio:.4f}"])
 
 
-def run(spec, tables_folder, out, measure=None):
+def phase2_ugf(tables, where, corner, wiring=None):
+    """The tables' phase-2 unity-gain frequency of groups scaled by a ratio.
+
+    wiring (haus.strays.Strays) is the extracted layout of the first sizing.
+    It is held as it is while the fingers widen: in the layout of mag/ota.tcl
+    the routing between rows carries most of it, and two extractions of the
+    first chip's OTA, the second 8.5 % wider, differed by 1.3 % in wiring.
+    """
+    def predicted(groups, ratio):
+        op = ota.operating_point(groups, tables[corner], where[corner])
+        ugf, _ = ota.crossover(ota.FREQUENCIES, ota.loop_gain(
+            groups, op, tables[corner], where[corner].loads, 2, where[corner].vdd,
+            strays=wiring))
+        return ugf
+    return predicted
+
+
+def run(spec, tables_folder, out, measure=None, wiring=None):
     """Size, close with one simulation, predict and write every view of the step.
 
     measure(sizing, folder) returns the phase-2 unity-gain frequency at the
-    sizing corner; without it the sizing is written unclosed.
+    sizing corner; without it the sizing is written unclosed. wiring
+    (haus.strays.Strays) is the extracted wiring of what that run simulates,
+    which the closing ratio then counts as it scales the OTA.
     """
     unit = matching.size_unit(spec)
     where = conditions(spec, unit)
@@ -208,12 +285,13 @@ def run(spec, tables_folder, out, measure=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "membrane.param").write_text(param_include(first.groups, spec.path.as_posix()))
         measured = measure(first, folder)
-        ratio = closing_ratio(first, measured)
+        ratio = closing_ratio(first, measured, phase2_ugf(tables, where, first.corner, wiring))
         sizing = close(first, ratio)
         ota.check_rules(sizing, tables, where)
         closing = {"done": True, "corner": first.corner, "phase": 2,
                    "ugf_needed_hz": first.ugf_needed, "ugf_measured_hz": measured,
-                   "ratio": ratio}
+                   "ratio": ratio,
+                   "wiring_ff": round(wiring.total() * 1e15, 3) if wiring is not None else 0.0}
     rows = ota.predict(sizing, tables, where, window, row_step)
 
     name = spec.path.as_posix()
@@ -227,3 +305,35 @@ def run(spec, tables_folder, out, measure=None):
     for filename, text in files.items():
         (out / filename).write_text(text)
     return sizing, rows, closing
+
+
+def read_sizing(path):
+    """The groups of a sizing.json that haus size wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"{path}: sizing missing")
+    try:
+        data = json.loads(path.read_text())
+        groups = {name: ota.Group(name, float(group["w_um"]), float(group["l_um"]),
+                                  int(group["nf"]))
+                  for name, group in data["groups"].items()}
+    except (ValueError, KeyError, TypeError) as error:
+        raise StepError(f"{path}: not a sizing of haus size ({error})") from None
+    if set(groups) != set(ota.GROUPS):
+        raise StepError(f"{path}: groups {sorted(groups)}, expected {sorted(ota.GROUPS)}")
+    return groups
+
+
+def predict_wired(spec, tables_folder, sizing_path, wiring, out):
+    """predictions.csv of a drawn sizing, its extracted wiring counted; no simulation."""
+    unit = matching.size_unit(spec)
+    where = conditions(spec, unit)
+    window, step, row_step = timing(spec)
+    tables = load_tables(tables_folder, list(where))
+    groups = read_sizing(sizing_path)
+    sizing = ota.Sizing(groups, rules(spec, window, step), SIZING_CORNER, 0.0, 0.0, [])
+    rows = ota.predict(sizing, tables, where, window, row_step, strays=wiring)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(predictions_csv(rows))
+    return rows

@@ -55,7 +55,7 @@ SCHEMA = {
     "ota.phase_margin_min":         (float, 45.0,   89.0),
     "ota.gain_margin_db":           (float, 0.0,    20.0),
     "ota.cascode_margin":           (float, 0.0,    0.3),
-    "ota.finger_max":               (float, 0.42,   20.0),
+    "ota.finger_width":               (float, 0.42,   20.0),
 }
 
 # Orderings between keys: (lower, upper, strict)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haus import matching, ota, size, spec
+from haus import matching, ota, size, spec, strays
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -22,7 +22,8 @@ TABLES = ROOT / "build" / "tables"
 def test_fingers_and_the_least_width():
     assert ota.drawn("in", 0.84, 6, 4.0, even=True) == ota.Group("in", 0.84, 6, 2)
     assert ota.drawn("in", 0.83, 6, 4.0, even=True).nf == 1
-    assert ota.drawn("psrc", 10.0, 1, 4.0) == ota.Group("psrc", 9.99, 1, 3)
+    assert ota.drawn("psrc", 10.0, 1, 3.0) == ota.Group("psrc", 9.99, 1, 3)
+    assert ota.drawn("psrc", 10.0, 1, 2.6) == ota.Group("psrc", 10.0, 1, 4)
     assert ota.drawn("nbias", 0.42, 2, 4.0).w == 0.42
     with pytest.raises(ota.SizingError, match="nbias: a finger of 0.415 um is below"):
         ota.drawn("nbias", 0.415, 2, 4.0)
@@ -69,7 +70,7 @@ def rules(**changes):
     values = dict(window=470e-9, step=0.1, settling_error=5e-4, input_gm_id=16,
                   input_width_min=1.68, output_gm_id=18, output_gm_id_min=18, tail_gm_id=16,
                   phase_margin_min=60, gain_min_db=60, gain_margin_db=3, cascode_margin=0.1,
-                  finger_max=4.0, vout_min=0.4, vout_max=1.4)
+                  finger_width=4.0, vout_min=0.4, vout_max=1.4)
     values.update(changes)
     return ota.Rules(**values)
 
@@ -193,3 +194,141 @@ def test_a_rule_past_its_limit_is_refused(sized):
     with pytest.raises(ota.SizingError, match="gm/ID .* below 40"):
         ota.check_rules(ota.Sizing(sizing.groups, strict, "ss", sizing.gm, sizing.ugf_needed),
                         tables, where)
+
+
+def test_the_quarter_variant_misses_the_settling_row_at_ss(sized):
+    # design review finding 5 asks that the faulty copy fail spec:settling (at most
+    # 0.2 %). This holds for the sizing from the tables, before the closing run;
+    # the closed sizing of the build is judged in doc/ota.rst and signoff/pending
+    loaded, where, tables, the_rules, sizing = sized
+    window, _, row_step = size.timing(loaded)
+    rows = {(figure, corner): value
+            for figure, corner, value in ota.predict(sizing, tables, where, window, row_step)}
+    assert rows[("ota_input_quarter.settling_pct", "ss")] > 0.2
+    # the sizing before its closing run: within the row, not yet at its target of 0.05 %
+    for corner in where:
+        assert rows[("ota.settling_pct", corner)] < 0.2
+        assert rows[("ota_input_quarter.settling_pct", corner)] > rows[("ota.settling_pct",
+                                                                         corner)]
+
+
+# ----------------------------------------------------------------------
+# The closing step
+# ----------------------------------------------------------------------
+
+def _loaded_model(groups, ratio=1.0):
+    # a frequency that grows as the 0.7th power of the currents, as self-loading does
+    return 1e6 * (groups["psrc"].w / 100.0) ** 0.7
+
+
+@pytest.mark.parametrize("measured_over_needed", [0.9, 1.02])
+def test_closing_ratio_without_the_tables(sized, measured_over_needed):
+    sizing = sized[4]
+    measured = sizing.ugf_needed * measured_over_needed
+    assert size.closing_ratio(sizing, measured) == pytest.approx(1 / measured_over_needed)
+
+
+def test_closing_ratio_is_floored_by_the_input_width(sized):
+    sizing = sized[4]
+    floor = sizing.rules.input_width_min / sizing.groups["in"].w
+    assert size.closing_ratio(sizing, sizing.ugf_needed * 100) == pytest.approx(floor)
+
+
+@pytest.mark.parametrize("measured_over_needed", [0.8, 1.04])
+def test_closing_ratio_covers_self_loading(sized, measured_over_needed):
+    sizing = sized[4]
+    measured = sizing.ugf_needed * measured_over_needed
+    ratio = size.closing_ratio(sizing, measured, _loaded_model)
+    closed = size.close(sizing, ratio)
+    correction = measured / _loaded_model(sizing.groups)
+    assert correction * _loaded_model(closed.groups) == pytest.approx(sizing.ugf_needed,
+                                                                     rel=0.01)
+    # a sublinear frequency asks for more than the plain ratio when short, less when over
+    plain = 1 / measured_over_needed
+    assert (ratio > plain) if plain > 1 else (ratio < plain)
+
+
+@pytest.mark.parametrize("measured", [0.0, -1e6, float("nan"), float("inf")])
+def test_closing_refuses_a_bad_measurement(sized, measured):
+    with pytest.raises(size.StepError, match="closing run measured"):
+        size.closing_ratio(sized[4], measured, _loaded_model)
+
+
+def test_closing_refuses_a_model_that_fails(sized):
+    sizing = sized[4]
+    calls = []
+
+    def failing(groups, ratio):
+        calls.append(groups)
+        return 1e6 if len(calls) == 1 else float("nan")
+    with pytest.raises(size.StepError, match="the tables give nan Hz"):
+        size.closing_ratio(sizing, sizing.ugf_needed * 0.9, failing)
+
+
+def test_closing_refuses_a_ratio_that_does_not_settle(sized):
+    sizing = sized[4]
+    with pytest.raises(size.StepError, match="did not settle"):
+        size.closing_ratio(sizing, sizing.ugf_needed * 0.9, lambda groups, ratio: 1e6)
+
+
+# ----------------------------------------------------------------------
+# Extracted wiring in the loop gain, against the same capacitance as a load
+# ----------------------------------------------------------------------
+
+def _ugf(sized, phase, loads=None, wiring=None):
+    loaded, where, tables, the_rules, sizing = sized
+    op = ota.operating_point(sizing.groups, tables["tt"], where["tt"])
+    return ota.crossover(ota.FREQUENCIES, ota.loop_gain(
+        sizing.groups, op, tables["tt"], loads or where["tt"].loads, phase, where["tt"].vdd,
+        strays=wiring))[0]
+
+
+@pytest.mark.parametrize("phase", [1, 2])
+def test_wiring_at_vout_is_a_load(sized, phase):
+    loads = sized[1]["tt"].loads
+    wiring = strays.Strays(array=[("vout", "vss", 50e-15)])
+    heavier = dataclasses.replace(loads, cload=loads.cload + 50e-15)
+    assert _ugf(sized, phase, wiring=wiring) == pytest.approx(_ugf(sized, phase, heavier),
+                                                              rel=1e-9)
+    assert _ugf(sized, phase, wiring=wiring) < _ugf(sized, phase) * 0.9
+
+
+def test_wiring_of_node_l_follows_the_phase(sized):
+    loads = sized[1]["tt"].loads
+    wiring = strays.Strays(array=[("l", "vss", 50e-15)])
+    # phase 1: l is on vout, a load; phase 2: l is on vg, part of the feedback's shunt
+    phase1 = dataclasses.replace(loads, cload=loads.cload + 50e-15)
+    phase2 = dataclasses.replace(loads, cl=loads.cl + 50e-15)
+    assert _ugf(sized, 1, wiring=wiring) == pytest.approx(_ugf(sized, 1, phase1), rel=1e-9)
+    assert _ugf(sized, 2, wiring=wiring) == pytest.approx(_ugf(sized, 2, phase2), rel=1e-9)
+    assert _ugf(sized, 2, wiring=wiring) != pytest.approx(_ugf(sized, 2, dataclasses.replace(
+        loads, cload=loads.cload + 50e-15)), rel=1e-3)
+
+
+def test_ota_wiring_between_two_grounds_changes_nothing(sized):
+    wiring = strays.Strays(ota=[("vdd", "vss", 1e-12), ("inp", "vss", 1e-12)])
+    assert _ugf(sized, 2, wiring=wiring) == pytest.approx(_ugf(sized, 2), rel=1e-12)
+
+
+def test_closing_counts_the_wiring(sized):
+    loaded, where, tables, the_rules, sizing = sized
+    measured = sizing.ugf_needed * 0.8
+    plain = size.closing_ratio(sizing, measured, size.phase2_ugf(tables, where, "ss"))
+    wiring = strays.Strays(ota=[("out", "vss", 300e-15)])
+    predicted = size.phase2_ugf(tables, where, "ss", wiring)
+    wired = size.closing_ratio(sizing, measured, predicted)
+    # fixed wiring weighs less against the widened devices, so less current is asked for
+    assert wired < plain
+    reached = measured / predicted(sizing.groups, 1.0) * predicted(
+        size.close(sizing, wired).groups, wired)
+    # within 1 %, or the least drawn step above the frequency needed
+    assert sizing.ugf_needed * 0.99 <= reached <= sizing.ugf_needed * 1.05
+
+
+def test_closing_in_steps_takes_the_least_ratio_that_reaches(sized):
+    # a frequency that moves in steps of a quarter, as drawn finger counts move it
+    sizing = sized[4]
+    ratio = size.closing_ratio(sizing, sizing.ugf_needed * 0.9,
+                               lambda groups, value: 1e6 * math.floor(4 * value + 1e-9) / 4)
+    assert ratio == pytest.approx(1.25, rel=1e-3)
+    assert ratio >= 1.25

@@ -2,9 +2,11 @@
 
 haus (Hand Analysis Up to Silicon) sizes switched-capacitor cells on the SKY130 1.8 V devices
 from one spec file and writes their schematics, layouts and hand-over views. Its first block is
-the membrane integrator of an SC neuron. This release builds the common-centroid MIM capacitor
-array of the membrane (cell `cap_array`) from `specs/membrane.toml` and signs it off in DRC, LVS
-and extraction. The other cells stand in `signoff/pending` with their reasons.
+the membrane integrator of an SC neuron. This release builds two cells of the membrane from
+`specs/membrane.toml` and signs them off in DRC, LVS and extraction: the common-centroid MIM
+capacitor array (`cap_array`) and the folded-cascode OTA (`ota`), sized from gm/ID tables of the
+kit and checked against its predictions on the schematic and on the extracted netlist. The
+other cells stand in `signoff/pending` with their reasons.
 
 ## 1 Use
 
@@ -13,10 +15,13 @@ Two commands on a fresh machine, from the repository's root:
     make          # build everything from specs/membrane.toml and sign it off
     make test     # the tests
 
-`make` installs the package (`pip install -e .`), writes the array from the spec file, draws it
-with Magic, runs the project's own layout check and then `signoff run signoff/membrane.toml`.
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
-failed is listed in `signoff/pending`, and nothing is signed off while that list holds a row.
+`make` installs the package (`pip install -e .`), builds the gm/ID tables, writes and draws the
+array, sizes the OTA in two passes (the second closes the sizing on the first layout's
+extraction), draws it, runs the OTA benches on the schematic and on the extraction, compares
+them with haus's predictions, and then runs `signoff run signoff/membrane.toml`. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is
+listed in `signoff/pending`, and nothing is signed off while that list holds a row.
+`make CHIP=membrane_250k` does the same for the second chip.
 
 ## 2 Tools
 
@@ -25,8 +30,9 @@ The project needs the tools below on the PATH, with the sky130A kit under `$PDK_
 | tool | use |
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults and the locked limits |
-| magic | layout from the generated Tcl, with the kit's device generators |
-| ngspice | mismatch run of the matching study |
+| magic | layouts from Tcl, with the kit's device generators |
+| ngspice | gm/ID tables, the OTA benches, the closing run of the sizing, the matching study |
+| xschem | netlists of the OTA schematic and of its testbenches (it wants a `~/.xschem` folder) |
 | python3 with klayout | the haus package and `haus check-layout` |
 
 ## 3 Commands
@@ -40,9 +46,18 @@ name before it writes anything.
 | `haus unit SPEC` | the unit capacitor, the area that each rule asks for and the one that set it |
 | `haus emit SPEC --out DIR` | the array's Magic Tcl, SPICE netlist and placement |
 | `haus check-layout GDS --spec SPEC` | fails when a dummy of the ring or the guard ring is missing or open |
+| `haus tables --out DIR` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing of the lock |
+| `haus size SPEC --first --out DIR` | the OTA sized from the tables alone |
+| `haus size SPEC --ota-netlist X --array Y --out DIR` | the sizing closed by one loop-bench run at ss on the netlists X and Y, their wiring counted; writes `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv` |
+| `haus predict SPEC --sizing J --ota-netlist X --array Y --out CSV` | the predictions of a drawn sizing with the wiring of its extraction |
+| `haus netlist SCH --out DIR` | an xschem netlist, with the `.param` include substituted for LVS |
+| `haus ota-bench SPEC --ota X --cap-array Y --out DIR` | DC and loop-gain benches of the OTA at every corner; writes `measured.csv` |
+| `haus compare PREDICTIONS MEASURED...` | each figure against its prediction with the tolerances of architecture table 3.3; fails on any miss |
 
-The make targets `emit`, `layout`, `check-layout`, `matching`, `review-probes` and `signoff` run
-the steps one by one, for the chip that `CHIP` names (`membrane` by default, or `membrane_250k`).
+The make targets run the steps one by one, for the chip that `CHIP` names (`membrane` by
+default, or `membrane_250k`): `tables`, `emit`, `array`, `check-layout`, `first` (first sizing,
+drawn and extracted), `size`, `netlists`, `ota`, `layout`, `extract`, `predictions`,
+`ota-benches`, `compare`, `matching`, `review-probes` and `signoff`.
 
 ## 4 Layout of the repository
 
@@ -51,9 +66,12 @@ the steps one by one, for the chip that `CHIP` names (`membrane` by default, or 
 | haus/ | the Python package |
 | specs/ | `membrane.toml` (1 MHz, weight 1/8) and `membrane_250k.toml` (250 kHz, weight 1/4) |
 | signoff/ | sign-off configuration, the locked limits files and `pending` |
+| xschem/ | the OTA's schematic and symbol, the array's symbol and the OTA testbenches |
+| mag/ | the OTA's parametric Magic Tcl layout |
+| benches/ | ngspice control scripts of the testbenches |
 | studies/ | decks of the studies |
 | tests/ | pytest, with `cases/` (own inputs), `fixtures/` and `faults/` (planted bugs) |
-| doc/ | design review and study reports |
+| doc/ | design review, the OTA's design report and study reports |
 | build/ | everything made, never committed |
 
 The limits files in `signoff/` are copies of the locked specification and are never edited;
