@@ -59,7 +59,13 @@ not built yet names the part of the project that will build it.
      - blocking
      - The input pair is at least 1.68 um wide with gm/ID at most 16 at ss and its gate
        capacitance counted at vg. haus predicts the faulty variant at every corner.
-     - Not built yet (OTA issue, parts 2 and 4).
+     - ``tests/test_ota.py::test_sizing_keeps_its_rules`` (width and gm/ID of the pair, both
+       chips) and ``test_the_quarter_variant_misses_the_settling_row_at_ss`` (the sizing from
+       the tables). ``make CHIP=membrane compare`` writes the variant's prediction at every
+       corner: with the extracted wiring of the closed sizing it is 0.197 % at ss on the first
+       chip, inside the row's 0.2 %, and 0.229 % on the second (doc/ota.rst, section 4), so the
+       finding stays open for the first chip. The fault's run needs the settling bench, not
+       built yet.
    * - 6
      - The noise row needs 113 cycles at a 0.3 ns step, which is 66 to 99 minutes on one core.
      - blocking
@@ -79,8 +85,14 @@ not built yet names the part of the project that will build it.
      - serious
      - The model carries w, L, the offset per cycle and the finite-gain factor, and the OTA's DC
        gain is at least 60 dB over 0.4 V to 1.4 V.
-     - Not built yet: the model_tracking rows and the model's budget report (OTA issue for the
-       gain, the Verilog-A model for the rest).
+     - The OTA's part: ``tests/test_ota.py::test_gain_picks_the_least_level`` and
+       ``test_gain_against_the_cascode_formula`` for the sizing, and ``make CHIP=membrane
+       compare``, whose ``haus ota-bench`` fails where the least DC gain over 0.4 V to 1.4 V is
+       below 60 dB at any corner, on the schematic and on the extraction
+       (``tests/test_ota_bench.py::test_gain_just_below_the_rule_is_a_miss``). It measured
+       62.8 dB at ss extracted on the first chip and 67.4 dB on the second (doc/ota.rst,
+       section 3). Not built yet: the model_tracking rows and the model's budget report (the
+       Verilog-A model).
    * - 9
      - Only four of the eight phase nets were labelled in the top cell, so under a layout fault
        the gap of noc_chain_shorted can not be measured.

@@ -436,6 +436,15 @@ def run_benches(corners, netlists, folder, vout_min, vout_max, gain_min_db=GAIN_
     return rows, times
 
 
+def gain_misses(rows, gain_min_db):
+    """Corners whose least DC gain over the output range is below gain_min_db."""
+    gains = [(corner, value) for figure, corner, value in rows if figure == "ota.gain_db"]
+    if not gains and any(figure.startswith("ota.swing") for figure, _, _ in rows):
+        raise BenchError("measured rows hold a swing but no gain")
+    return [(corner, value) for corner, value in gains
+            if not (math.isfinite(value) and value >= gain_min_db)]
+
+
 def write_measured(path, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -505,7 +514,13 @@ def main(argv=None):
     for figure, corner, value in rows:
         print(f"{figure:18} {corner:3} {value:12.6g} {UNITS[figure]}")
     print(f"ota-bench: wrote {path}")
-    return 0
+    # the architecture's rule: at least gain_min_db over the whole output range
+    misses = gain_misses(rows, gain_min_db)
+    for corner, value in misses:
+        print(f"ota-bench: FAIL at {corner}: least DC gain {value:.4g} dB over "
+              f"{loaded['output.vout_min']:g} V to {loaded['output.vout_max']:g} V, below "
+              f"{gain_min_db:g} dB", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

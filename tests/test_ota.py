@@ -332,3 +332,28 @@ def test_closing_in_steps_takes_the_least_ratio_that_reaches(sized):
                                lambda groups, value: 1e6 * math.floor(4 * value + 1e-9) / 4)
     assert ratio == pytest.approx(1.25, rel=1e-3)
     assert ratio >= 1.25
+
+
+# ----------------------------------------------------------------------
+# sizing.json read back for the predictions with wiring
+# ----------------------------------------------------------------------
+
+def test_sizing_file_reads_back(sized, tmp_path):
+    loaded, where, tables, the_rules, sizing = sized
+    path = tmp_path / "sizing.json"
+    path.write_text(size.sizing_json(sizing, "spec", "tables", {"done": False}, 1e-6, 0.1))
+    assert size.read_sizing(path) == sizing.groups
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "sizing missing"),
+    ("{", "not a sizing of haus size"),
+    ('{"groups": {"in": {"w_um": 1}}}', "not a sizing of haus size"),
+    ('{"groups": {"in": {"w_um": 1, "l_um": 1, "nf": 1}}}', "groups \\['in'\\], expected"),
+])
+def test_bad_sizing_file_fails(tmp_path, text, words):
+    path = tmp_path / "sizing.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(size.StepError, match=words):
+        size.read_sizing(path)

@@ -322,3 +322,32 @@ def test_dc_bench_on_a_tanh_curve(tmp_path):
     assert measured["ota.swing_high_v"] == pytest.approx(VCM + swing, abs=2e-3)
     assert measured["ota.current_ua"] == pytest.approx(1 + 1.8 / p["dc_load"] * 1e6, rel=1e-6)
     assert [name for _, name, _ in times] == ["tb_ota_dc"]
+
+
+# ----------------------------------------------------------------------
+# The gain rule over the measured corners
+# ----------------------------------------------------------------------
+
+def test_gain_just_below_the_rule_is_a_miss():
+    rows = [("ota.gain_db", "tt", 66.0), ("ota.gain_db", "ss", 59.99), ("ota.current_ua", "ss", 4.8)]
+    assert ota_bench.gain_misses(rows, 60.0) == [("ss", 59.99)]
+
+
+def test_gain_at_the_rule_holds():
+    assert ota_bench.gain_misses([("ota.gain_db", "ss", 60.0), ("ota.gain_db", "ff", 60.01)],
+                                 60.0) == []
+
+
+@pytest.mark.parametrize("order", [(55.0, 58.0), (58.0, 55.0)])
+def test_every_corner_below_the_rule_is_named(order):
+    rows = [("ota.gain_db", "tt", order[0]), ("ota.gain_db", "ff", order[1])]
+    assert ota_bench.gain_misses(rows, 60.0) == [("tt", order[0]), ("ff", order[1])]
+
+
+def test_gain_that_is_not_a_number_is_a_miss():
+    assert ota_bench.gain_misses([("ota.gain_db", "tt", float("nan"))], 60.0)[0][0] == "tt"
+
+
+def test_swing_without_gain_fails():
+    with pytest.raises(BenchError, match="no gain"):
+        ota_bench.gain_misses([("ota.swing_low_v", "tt", 0.3)], 60.0)
