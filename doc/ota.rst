@@ -35,10 +35,11 @@ First pass (``haus size SPEC --first``). The input pair's gm comes from the sett
 constant at ss in phase 2: a target error of 0.05 % (``ota.settling_error``), beta =
 C/(C + C1 + CL + C_vg) with the pair's own gate capacitance at vg, and the phase-2 load. The pair
 takes the shortest grid length at which its width at gm/ID 16 (at ss) reaches 1.68 um. The four
-devices at the output are at gm/ID of 18.3 or more at ss, and the lengths of the NMOS and PMOS
-sides are the least gate area whose gain holds 62 dB (60 dB and the spec file's margin of 2 dB)
-over 0.4 V to 1.4 V and whose phase margin holds 50 degrees at every corner, judged by haus's
-small-signal network from the tables. The first pass is drawn and extracted.
+devices at the output are at gm/ID of 18.3 at ss, and the lengths of the NMOS and PMOS sides
+are those with the most slack, in units of each comparison's tolerance, on a gain of 62 dB (60
+dB and the spec file's margin of 2 dB) over 0.4 V to 1.4 V and a phase margin of 50 degrees at
+every corner, judged by haus's small-signal network from the tables. The first pass is drawn
+and extracted.
 
 Second pass (``haus size SPEC --ota-netlist ... --array ...``). The closing run is the loop
 bench at ss in phase 2 on the first pass's extracted OTA and the extracted array, so the wiring
@@ -211,9 +212,15 @@ attempt     sizing                               ss UGF 2, MHz       least phase
                                                                      wiring)
 ==========  ===================================  ==================  ===========================
 
-Which node sets the second pole was not isolated: without any wiring the closed sizing has
-41.7 degrees at ff in phase 1 at 5.5 MHz, so the devices alone put it near the crossover that the
-frequency needed under 1.1 pF of wiring asks for. The row stays open as
+Without any wiring the closed sizing has 41.7 degrees at ff in phase 1 at 5.5 MHz, so the
+devices alone put the second pole near the crossover that the frequency needed under 1.1 pF of
+wiring asks for. In haus's network (tables, ff, phase 1, no wiring), taking one device's
+capacitances down to 1 % raised the margin by 10.8 degrees for the mirror side's PMOS cascode
+(MP3), 6.5 degrees for the output side's (MP4), 5.0 and 7.1 degrees for the folding sources
+(MP1, MP2) and 5.0 degrees for the input device MN1, and changed it by 1.5 degrees or less for
+any other but MN2, whose gate capacitance at vg sets beta (without it the crossover moved to
+9.0 MHz and the margin fell to 25.2 degrees): the wide PMOS devices at gm/ID 18 or more, which
+the output range asks for, set it. The row stays open as
 ``haus:ota:phase_margin`` with its best figure; the levers left are the wiring of the array and
 of the OTA's row layout, which lower the ratio that the closing needs.
 

@@ -127,16 +127,22 @@ def table_corners(limits):
 # Sweep deck
 # ------------------------------------------------------------------
 
+def _deck_head(name, what, title, corner):
+    """The first lines of a generated deck: its banner and the corner's header."""
+    return [f"* {name}: {what}",
+            "* " + "-" * 64,
+            f"* {name}.spice  {title}",
+            "* " + "-" * 64,
+            "",
+            corner.header().rstrip(),
+            ""]
+
+
 def deck(device, corner, grid, width=REFERENCE_WIDTH, raw="sweep.raw"):
     model = model_name(device)
     name = f"tables_{device}_{corner.name}"
-    lines = [f"* {name}: gm/ID sweep of {device} at {corner.name}",
-             "* " + "-" * 64,
-             f"* {name}.spice  DC sweeps of {device}, one instance a length",
-             "* " + "-" * 64,
-             "",
-             corner.header().rstrip(),
-             ""]
+    lines = _deck_head(name, f"gm/ID sweep of {device} at {corner.name}",
+                       f"DC sweeps of {device}, one instance a length", corner)
 
     # Every length on the same nodes
     for index, length in enumerate(grid.lengths):
@@ -175,13 +181,8 @@ def deck(device, corner, grid, width=REFERENCE_WIDTH, raw="sweep.raw"):
 def junction_deck(device, corner, grid, width=REFERENCE_WIDTH, raw="junction.raw"):
     model = model_name(device)
     name = f"junction_{device}_{corner.name}"
-    lines = [f"* {name}: drain junctions of {device} at {corner.name}",
-             "* " + "-" * 64,
-             f"* {name}.spice  Reverse-bias sweep of drain diffusions",
-             "* " + "-" * 64,
-             "",
-             corner.header().rstrip(),
-             ""]
+    lines = _deck_head(name, f"drain junctions of {device} at {corner.name}",
+                       "Reverse-bias sweep of drain diffusions", corner)
 
     first, second = JUNCTION_PERIMETER
     diffusions = ((0.0, first), (JUNCTION_AREA, first), (0.0, second))

@@ -769,11 +769,10 @@ def size(tables, conditions, rules, gm_scale=1.0):
         raise SizingError("ota input pair: the gate capacitance at vg does not settle")
     inputs = drawn("in", width_in, length_in, rules.finger_width, even=True)
 
-    # lengths of the NMOS and PMOS sides: the least gate area whose gain and phase
-    # margin hold, judged first at the sizing corner on three levels, then everywhere
-    # lengths of the NMOS and PMOS sides, judged first on five levels at every
-    # corner and ranked by the margin on gain and phase margin, each in units of
-    # its comparison's tolerance, then judged on the whole range
+    # lengths of the NMOS and PMOS sides: judged first at the sizing corner on three
+    # levels, then on five levels at every corner, ranked by the margin on gain and
+    # phase margin, each in units of its comparison's tolerance, and the best judged
+    # on the whole range
     candidates, tried = [], []
     grid = [value for value in n.lengths if value >= LEAST_LENGTH]
     quick = np.linspace(rules.vout_min, rules.vout_max, 5)

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, ngspice, spec
+from . import netlist, ngspice, ota, spec
 
 ROOT     = Path(__file__).resolve().parents[1]
 BENCHES  = ROOT / "benches"
@@ -37,16 +37,9 @@ VOLTAGE_COLUMNS = ("frequency", "v(vg1)", "v(vg1)", "v(inn1)", "v(inn1)",
 CURRENT_COLUMNS = ("frequency", "i(vinj1)", "i(vinj1)", "i(vprobe1)", "i(vprobe1)",
                    "i(vinj2)", "i(vinj2)", "i(vprobe2)", "i(vprobe2)")
 
-UNITS = {
-    "ota.gain_db":      "dB",
-    "ota.swing_low_v":  "V",
-    "ota.swing_high_v": "V",
-    "ota.current_ua":   "uA",
-    "ota.ugf1_hz":      "Hz",
-    "ota.pm1_deg":      "deg",
-    "ota.ugf2_hz":      "Hz",
-    "ota.pm2_deg":      "deg",
-}
+# the figures of the benches, in haus's units
+UNITS = {figure: unit for figure, unit in ota.UNITS.items()
+         if not figure.endswith("settling_pct")}
 
 ROWS = re.compile(r"^haus: (\w+) rows (\d+)\s*$", re.M)
 OP   = re.compile(r"^haus: op (out[12]) (\S+)\s*$", re.M)
@@ -493,9 +486,10 @@ def main(argv=None):
                 raise BenchError(f"{limits}: no corner {unknown[0]}")
             corners = [corner for corner in corners if corner.name in wanted]
 
-        ota = Path(args.ota) if args.ota else netlist.netlist(XSCHEM / "ota.sch", out,
-                                                              subckt=True)
-        netlists = Netlists(ota, Path(args.cap_array or chip / "cap_array" / "cap_array.spice"),
+        ota_netlist = Path(args.ota) if args.ota else netlist.netlist(XSCHEM / "ota.sch", out,
+                                                                      subckt=True)
+        netlists = Netlists(ota_netlist,
+                            Path(args.cap_array or chip / "cap_array" / "cap_array.spice"),
                             Path(args.params or chip / "membrane.param"))
         gain_min_db = args.gain_min_db
         if gain_min_db is None:

@@ -79,14 +79,22 @@ The limits files in `signoff/` are copies of the locked specification and are ne
 
 ## 5 CI time
 
-CI must end within 60 minutes on two cores, so every ngspice run has one thread. The table below
-gives the steps that exist now, as measured by `bash .ci/run` on a clean clone with an empty
-HOME, held to two cores by `taskset -c 0,1` (76 s in all). The benches of the plan are not built
-yet, and their short forms of both chips must fit in what is left.
+CI must end within 60 minutes on two cores, so every ngspice run has one thread and the OTA
+benches run two at a time on two cores. The table below gives the steps, as printed by `bash
+.ci/run` on a clean clone with an empty HOME, held to two cores by `taskset -c 0,1` (12 min
+31 s in all, 25 December 2026, the OTA issue). The membrane benches of the plan are not
+built yet, and their short forms of both chips must fit in what is left.
 
 | step | wall time, s |
 |---|---|
-| package install and `make test` (74 tests) | 30 |
-| arrays of both chips, layout checks and the matching study | 20 |
-| `signoff run` of both chips, faults included | 26 |
-| total | 76 |
+| gm/ID tables and `make test` (391 tests) | 95 |
+| membrane_250k: array, both sizing passes, layouts, extractions, OTA benches, compare | 289 |
+| membrane: the same | 327 |
+| matching study | 11 |
+| `signoff run` of membrane_250k | 8 |
+| package install and `signoff run` of membrane, faults included | 21 |
+| total | 751 |
+
+Of each chip's time, the extracted DC bench is most: in the kit's hsa mode ngspice falls back to
+gmin stepping at every point of the sweep, 146 s to 166 s a corner on one thread for the first
+chip (doc/ota.rst, section 5).
