@@ -94,6 +94,11 @@ def _size(args):
     for name, group in sizing.groups.items():
         print(f"size: {name:6} {group.device:10} W {group.w:8.2f} um  L {group.l:5.2f} um  "
               f"nf {group.nf}")
+    margin, figure, corner = min((value, figure, corner) for figure, corner, value in rows
+                                 if figure in ("ota.pm1_deg", "ota.pm2_deg"))
+    limit = loaded["ota.phase_margin_min"]
+    print(f"size: least predicted phase margin {margin:.1f} deg ({figure}, {corner}), "
+          f"{'at or above' if margin >= limit else 'BELOW'} the spec file's {limit:g} deg")
     print(f"size: wrote sizing.json, membrane.param, membrane_params.tcl and predictions.csv "
           f"to {out}")
     return 0
