@@ -44,17 +44,13 @@ def _check_layout(args):
 
 
 def _tables(args):
-    from . import gmid, ngspice
+    from . import gmid
     jobs = args.jobs or len(os.sched_getaffinity(0))
     command = (f"haus tables --out {args.out} --jobs {jobs} --limits {args.limits} "
                f"--width {args.width:g}")
-    try:
-        corners = gmid.table_corners(args.limits)
-        written, elapsed = gmid.build(args.out, corners, jobs=jobs, width=args.width,
-                                      command=command)
-    except (gmid.TableError, ngspice.SimulationError) as error:
-        print(f"haus: {error}", file=sys.stderr)
-        return 2
+    corners = gmid.table_corners(args.limits)
+    written, elapsed = gmid.build(args.out, corners, jobs=jobs, width=args.width,
+                                  command=command)
     size = sum(path.stat().st_size for path in written)
     print(f"tables: {len(written)} tables, {elapsed:.1f} s of sweeps on {jobs} cores, "
           f"{size / 1e6:.1f} MB written to {args.out}")

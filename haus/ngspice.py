@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,16 +64,23 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
-def corners_of(limits_path):
-    """The corners of a locked limits file, in its order."""
-    import tomllib
+def read_limits(limits_path):
+    """The parsed table of a locked limits file."""
     path = Path(limits_path)
     if not path.is_file():
         raise SimulationError(f"{path}: limits file missing")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SimulationError(f"{path}: not a TOML file ({error})") from None
+
+
+def corners_of(limits_path, table=None):
+    """The corners of a locked limits file, in its order; table is the file's table where
+    the caller has already read it."""
+    path = Path(limits_path)
+    if table is None:
+        table = read_limits(path)
     found = []
     for entry in table.get("corner", []):
         try:

@@ -6,7 +6,6 @@ import csv
 import io
 import json
 import math
-import tomllib
 from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
@@ -27,13 +26,10 @@ class StepError(Exception):
 
 def _limits(spec):
     path = Path(spec["design.limits"])
-    if not path.is_file():
-        raise StepError(f"{path}: limits file of design.limits missing")
     try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"{path}: not a TOML file ({error})") from None
-    return path, table
+        return path, ngspice.read_limits(path)
+    except ngspice.SimulationError as error:
+        raise StepError(f"design.limits: {error}") from None
 
 
 def row_limit(table, path, row, bound):
@@ -47,7 +43,7 @@ def conditions(spec, unit):
     """Conditions of each locked corner, with the array's capacitors in its cap set."""
     path, table = _limits(spec)
     try:
-        corners = ngspice.corners_of(path)
+        corners = ngspice.corners_of(path, table)
     except ngspice.SimulationError as error:
         raise StepError(str(error)) from None
     found = {}
