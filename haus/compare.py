@@ -48,6 +48,8 @@ TOLERANCES = {
     "ota.swing_low_v":  Tolerance("abs", 0.05, "V"),
     "ota.swing_high_v": Tolerance("abs", 0.05, "V"),
     "ota.current_ua":   Tolerance("rel", 0.15, "uA"),
+    "clock.gap_min_ns": Tolerance("rel", 0.30, "ns"),
+    "clock.gap_max_ns": Tolerance("rel", 0.30, "ns"),
 }
 
 # Predicted, but measured by no bench that compare reads
@@ -168,11 +170,25 @@ def table(rows, labels):
 
 
 def _labelled(argument):
-    label, separator, path = argument.partition("=")
-    if separator and label and path:
-        return label, Path(path)
-    path = Path(argument)
-    return path.parent.name or path.stem, path
+    """LABEL=PATH[,PATH...] or PATH; the label defaults to the first file's folder."""
+    label, separator, paths = argument.partition("=")
+    if not (separator and label and paths):
+        label, paths = "", argument
+    paths = [Path(path) for path in paths.split(",")]
+    if any(not str(path) or str(path) == "." for path in paths):
+        raise CompareError(f"{argument}: empty path")
+    return label or paths[0].parent.name or paths[0].stem, paths
+
+
+def read_merged(paths):
+    """The figures of one or more measured files of one netlist, each figure from one file."""
+    merged, source = {}, {}
+    for path in paths:
+        for key, value in read_figures(path).items():
+            if key in merged:
+                raise CompareError(f"{path}: {key[0]} at {key[1]} is also in {source[key]}")
+            merged[key], source[key] = value, path
+    return merged
 
 
 # ----------------------------------------------------------------------
@@ -184,18 +200,19 @@ def main(argv=None):
                                      description="predictions against measured figures")
     parser.add_argument("predictions", help="predictions.csv of haus size")
     parser.add_argument("measured", nargs="+",
-                        help="measured.csv, optionally as LABEL=PATH (default label: its folder)")
+                        help="measured.csv, optionally as LABEL=PATH[,PATH...], files of one "
+                             "netlist merged (default label: the first file's folder)")
     args = parser.parse_args(argv)
 
     try:
         predicted = read_figures(args.predictions)
         measured, labels = [], []
         for argument in args.measured:
-            label, path = _labelled(argument)
+            label, paths = _labelled(argument)
             if label in labels:
                 label = f"{label}#{len(labels) + 1}"
             labels.append(label)
-            measured.append((label, read_figures(path)))
+            measured.append((label, read_merged(paths)))
         rows, only = compare(predicted, measured)
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)

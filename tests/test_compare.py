@@ -112,6 +112,39 @@ def test_labels_given_by_hand(capsys):
     assert capsys.readouterr().out.splitlines()[0].split()[3] == "schematic"
 
 
+def split_measured(tmp_path, moved):
+    """The measured case in two files, the figures named in moved in the second."""
+    lines = (CASES / "measured.csv").read_text().splitlines()
+    first = [lines[0]] + [line for line in lines[1:] if line.split(",")[0] not in moved]
+    second = [lines[0]] + [line for line in lines[1:] if line.split(",")[0] in moved]
+    paths = [tmp_path / "ota.csv", tmp_path / "clock.csv"]
+    for path, body in zip(paths, (first, second)):
+        path.write_text("\n".join(body) + "\n")
+    return paths
+
+
+def test_files_of_one_netlist_are_merged(tmp_path, capsys):
+    ota, other = split_measured(tmp_path, {"ota.pm1_deg", "ota.pm2_deg"})
+    status = compare.main([str(PREDICTED), f"schematic={ota},{other}"])
+    output = capsys.readouterr().out
+    assert status == 0
+    assert output.splitlines()[0].split()[3] == "schematic"
+    assert line_of(output, "ota.pm2_deg").split()[-1] == "pass"
+
+
+def test_a_figure_in_two_merged_files_fails(tmp_path, capsys):
+    ota, _ = split_measured(tmp_path, set())
+    status = compare.main([str(PREDICTED), f"schematic={ota},{CASES / 'measured.csv'}"])
+    assert status == 2
+    assert "is also in" in capsys.readouterr().err
+
+
+def test_an_empty_merged_path_fails(capsys):
+    status = compare.main([str(PREDICTED), f"schematic={CASES / 'measured.csv'},"])
+    assert status == 2
+    assert "empty path" in capsys.readouterr().err
+
+
 # ----------------------------------------------------------------------
 # Bad inputs
 # ----------------------------------------------------------------------

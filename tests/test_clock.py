@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------
+# test_clock.py  Gap prediction from the element delays
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from haus import clock
+
+CASES = Path(__file__).parent / "cases" / "clock"
+TABLE = (CASES / "delays.csv").read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "delays.csv"
+    path.write_text(text)
+    return path
+
+
+def test_gap_is_the_nor_and_two_element_rises():
+    rows = {(figure, corner): value for figure, corner, value in
+            clock.predict(CASES / "delays.csv", ["tt"])}
+    assert rows["clock.gap_min_ns", "tt"] == pytest.approx(0.4 + 2 * 2.25)
+    assert rows["clock.gap_max_ns", "tt"] == pytest.approx(0.6 + 2 * 2.25)
+
+
+def test_least_and_greatest_in_both_orders():
+    rows = {(figure, corner): value for figure, corner, value in
+            clock.predict(CASES / "delays.csv", ["ss", "ff"])}
+    # nor3 faster at ss and ff, nor2 slower: least from nor3
+    assert rows["clock.gap_min_ns", "ss"] == pytest.approx(0.3 + 5.8)
+    assert rows["clock.gap_max_ns", "ss"] == pytest.approx(0.5 + 5.8)
+    assert rows["clock.gap_min_ns", "ff"] == pytest.approx(0.25 + 3.2)
+    assert rows["clock.gap_max_ns", "ff"] == pytest.approx(0.7 + 3.2)
+
+
+def test_the_fall_delays_do_not_count(tmp_path):
+    text = TABLE.replace("long_inverter,tt,2.25,2.2", "long_inverter,tt,2.25,9.9")
+    rows = dict(((f, c), v) for f, c, v in clock.predict(write(tmp_path, text), ["tt"]))
+    assert rows["clock.gap_max_ns", "tt"] == pytest.approx(5.1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (TABLE.replace("nor3,tt,0.6", "nor3,tt,0.6x"), "is not a number"),
+    (TABLE.replace("nor3,tt,0.6", "nor3,tt,nan"), "is nan"),
+    (TABLE.replace("long_inverter,tt,2.25", "long_inverter,tt,-2.25"), "not positive"),
+    (TABLE.replace("nor2,tt,0.4,0.3,1.8,0,0.01\n", ""), "no nor2 at tt"),
+    (TABLE.replace("part,corner", "element,corner"), "header"),
+    (TABLE.replace("nor2,ss,0.5,0.4,1.71,0,0.01", "nor2,tt,0.5,0.4,1.71,0,0.01"), "given twice"),
+    (TABLE.replace("nor2,ff,0.7,0.2,1.89,0,0.01", "nor2,ff,0.7,0.2"), "fields"),
+    ("", "header"),
+])
+def test_bad_tables_fail(tmp_path, text, message):
+    with pytest.raises(clock.ClockError, match=message):
+        clock.predict(write(tmp_path, text), ["tt", "ss", "ff"])
+
+
+def test_a_missing_corner_fails():
+    with pytest.raises(clock.ClockError, match="no long_inverter at fs"):
+        clock.predict(CASES / "delays.csv", ["tt", "fs"])
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(clock.ClockError, match="delay table missing"):
+        clock.predict(tmp_path / "none.csv", ["tt"])
