@@ -12,12 +12,16 @@ CHIPDIR   = build/$(CHIP)
 ARRAY     = $(CHIPDIR)/cap_array
 OTA       = $(CHIPDIR)/ota
 BENCH     = $(CHIPDIR)/ota_bench
+NOC       = $(CHIPDIR)/nonoverlap_clock
+CLOCK     = $(CHIPDIR)/clock_bench
 TABLES    = build/tables
+DELAYS    = build/delay_element/delays.csv
 
 .SECONDARY:
 
-.PHONY: all install tables emit first size netlists array ota layout check-layout extract \
-        predictions ota-benches compare review-probes signoff test clean
+.PHONY: all install tables emit first size netlists array ota clock layout check-layout \
+        extract predictions ota-benches clock-benches noc-reset compare review-probes signoff \
+        test clean
 
 all: install compare signoff
 
@@ -84,9 +88,10 @@ size: $(CHIPDIR)/membrane.param
 
 $(CHIPDIR)/membrane.param: $(SIZING_INPUTS) $(FIRST)/extracted/ota.spice \
                            $(EXTRACTED)/cap_array.spice xschem/tb_ota_loop.sch \
-                           benches/tb_ota_loop.control
+                           benches/tb_ota_loop.control $(DELAYS)
 	$(HAUS) size $(SPEC) --tables $(TABLES) --out $(CHIPDIR) \
-	    --ota-netlist $(FIRST)/extracted/ota.spice --array $(EXTRACTED)/cap_array.spice
+	    --ota-netlist $(FIRST)/extracted/ota.spice --array $(EXTRACTED)/cap_array.spice \
+	    --delays $(DELAYS)
 
 netlists: $(OTA)/ota_lvs.spice
 
@@ -95,7 +100,7 @@ netlists: $(OTA)/ota_lvs.spice
 
 ota: $(OTA)/ota.gds
 
-%/ota/ota.gds: mag/ota.tcl %/membrane.param
+%/ota/ota.gds: mag/ota.tcl mag/rows.tcl %/membrane.param
 	mkdir -p $*/ota
 	rm -f $*/ota/*.mag $@
 	cd $*/ota && OTA_PARAMS=../membrane_params.tcl \
@@ -103,14 +108,34 @@ ota: $(OTA)/ota.gds
 	! grep -E "^Error|invalid command|Unrecognized layer" $*/ota/magic.log
 	test -s $@
 
-layout: array ota
+# ----------------------------------------------------------------------
+# Clock generator: netlist and layout
+# ----------------------------------------------------------------------
+
+NOC_SCHEMATICS = xschem/nonoverlap_clock.sch xschem/nonoverlap_clock.sym \
+                 $(wildcard xschem/noc_*.sch xschem/noc_*.sym)
+
+clock: $(NOC)/nonoverlap_clock.gds $(NOC)/nonoverlap_clock.spice
+
+%/nonoverlap_clock/nonoverlap_clock.spice: $(NOC_SCHEMATICS)
+	$(HAUS) netlist xschem/nonoverlap_clock.sch --out $*/nonoverlap_clock --subckt
+
+%/nonoverlap_clock/nonoverlap_clock.gds: mag/nonoverlap_clock.tcl mag/rows.tcl
+	mkdir -p $*/nonoverlap_clock
+	rm -f $*/nonoverlap_clock/*.mag $@
+	cd $*/nonoverlap_clock && \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/mag/nonoverlap_clock.tcl > magic.log 2>&1
+	! grep -E "^Error|invalid command|Unrecognized layer" $*/nonoverlap_clock/magic.log
+	test -s $@
+
+layout: array ota clock
 
 # ----------------------------------------------------------------------
 # Extraction, predictions with the wiring, OTA benches
 # ----------------------------------------------------------------------
 
 # signoff's logs of each extraction go to a folder of their own
-extract: $(EXTRACTED)/ota.spice $(EXTRACTED)/cap_array.spice
+extract: $(EXTRACTED)/ota.spice $(EXTRACTED)/cap_array.spice $(EXTRACTED)/nonoverlap_clock.spice
 
 $(EXTRACTED)/cap_array.spice: $(ARRAY)/cap_array.gds
 	signoff extract signoff/$(CHIP).toml cap_array --to $(EXTRACTED) \
@@ -123,12 +148,18 @@ $(FIRST)/extracted/ota.spice: $(FIRST)/ota/ota.gds $(FIRST)/ota/ota_lvs.spice
 $(EXTRACTED)/ota.spice: $(OTA)/ota.gds $(OTA)/ota_lvs.spice
 	signoff extract signoff/$(CHIP).toml ota --to $(EXTRACTED) --out build/extraction/$(CHIP)/ota
 
+$(EXTRACTED)/nonoverlap_clock.spice: $(NOC)/nonoverlap_clock.gds $(NOC)/nonoverlap_clock.spice
+	signoff extract signoff/$(CHIP).toml nonoverlap_clock --to $(EXTRACTED) \
+	    --out build/extraction/$(CHIP)/nonoverlap_clock
+
 predictions: $(CHIPDIR)/predictions_extracted.csv
 
 $(CHIPDIR)/predictions_extracted.csv: $(CHIPDIR)/membrane.param $(EXTRACTED)/ota.spice \
-                                      $(EXTRACTED)/cap_array.spice
+                                      $(EXTRACTED)/cap_array.spice \
+                                      $(EXTRACTED)/nonoverlap_clock.spice $(DELAYS)
 	$(HAUS) predict $(SPEC) --tables $(TABLES) --sizing $(CHIPDIR)/sizing.json \
-	    --ota-netlist $(EXTRACTED)/ota.spice --array $(EXTRACTED)/cap_array.spice --out $@
+	    --ota-netlist $(EXTRACTED)/ota.spice --array $(EXTRACTED)/cap_array.spice \
+	    --clock-netlist $(EXTRACTED)/nonoverlap_clock.spice --delays $(DELAYS) --out $@
 
 ota-benches: $(BENCH)/schematic/measured.csv $(BENCH)/extracted/measured.csv
 
@@ -142,13 +173,30 @@ $(BENCH)/extracted/measured.csv: $(EXTRACTED)/ota.spice $(EXTRACTED)/cap_array.s
 	$(HAUS) ota-bench $(SPEC) --ota $(EXTRACTED)/ota.spice --cap-array $(EXTRACTED)/cap_array.spice \
 	    --params $(CHIPDIR)/membrane.param --out $(BENCH)/extracted
 
-# the schematic against the tables' predictions, the extraction against the
-# same with its wiring; both tables are printed before either verdict stops make
-compare: ota-benches predictions
+# the clock generator's gap at every corner, on its schematic and extraction
+CLOCK_BENCH = xschem/tb_noc_gap.sch benches/tb_noc_gap.control
+
+clock-benches: $(CLOCK)/schematic/measured.csv $(CLOCK)/extracted/measured.csv
+
+$(CLOCK)/schematic/measured.csv: $(NOC)/nonoverlap_clock.spice $(CLOCK_BENCH)
+	$(HAUS) clock-bench $(SPEC) --noc $(NOC)/nonoverlap_clock.spice --out $(CLOCK)/schematic
+
+$(CLOCK)/extracted/measured.csv: $(EXTRACTED)/nonoverlap_clock.spice $(CLOCK_BENCH)
+	$(HAUS) clock-bench $(SPEC) --noc $(EXTRACTED)/nonoverlap_clock.spice --out $(CLOCK)/extracted
+
+# rst and leak_en toggled in each phase on the clock generator's schematic
+noc-reset: $(NOC)/nonoverlap_clock.spice
+	$(HAUS) noc-reset $(SPEC) --noc $(NOC)/nonoverlap_clock.spice --out $(CHIPDIR)/noc_reset
+
+# the schematics against the tables' and the study's predictions, the
+# extractions against the same with their wiring; both tables are printed
+# before either verdict stops make
+compare: ota-benches clock-benches predictions
 	status=0; \
-	$(HAUS) compare $(CHIPDIR)/predictions.csv $(BENCH)/schematic/measured.csv || status=1; \
-	$(HAUS) compare $(CHIPDIR)/predictions_extracted.csv $(BENCH)/extracted/measured.csv \
-	    || status=1; \
+	$(HAUS) compare $(CHIPDIR)/predictions.csv \
+	    schematic=$(BENCH)/schematic/measured.csv,$(CLOCK)/schematic/measured.csv || status=1; \
+	$(HAUS) compare $(CHIPDIR)/predictions_extracted.csv \
+	    extracted=$(BENCH)/extracted/measured.csv,$(CLOCK)/extracted/measured.csv || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------
@@ -156,6 +204,7 @@ compare: ota-benches predictions
 # ----------------------------------------------------------------------
 
 include studies/matching/matching.mk
+include studies/delay_element/delay_element.mk
 
 review-probes: array
 	PYTHONPATH=. $(PYTHON) studies/review/metal5_probe.py $(ARRAY)

@@ -41,9 +41,14 @@ not built yet names the part of the project that will build it.
      - serious
      - rst and leak_en are resampled at the start of phase 1, phase 1 is held during reset, S8
        is removed and every leak enable begins with a whole S5 phase.
-     - Not built yet: the weight_first_step row and the schematic test that toggles rst and
-       leak_en in each phase come with the nonoverlap_clock cell (delay-element issue, parts 2
-       and 5).
+     - ``make noc-reset`` runs ``haus noc-reset`` on the nonoverlap_clock schematic
+       (``xschem/tb_noc_reset.sch``) at tt. It toggles rst and leak_en in each phase, with a
+       0.6 us pulse between two phase-1 starts and a pulse over a phase-1 start, and checks that
+       reset asserts and releases only at a rising clk, that phase 2 never rises while reset is
+       high, that a whole phase 2 follows each release, and that every leak enable starts with a
+       whole phi1_leak closure before phi2e_leak first closes (doc/nonoverlap_clock.rst,
+       section 5). Its checks are tested in ``tests/test_clock_bench.py``. Not built yet: the
+       weight_first_step row, which needs the membrane cell.
    * - 4
      - The strays_sensitive prediction at nominal capacitance puts the figure at -13.9 % at ss
        and +17.1 % at ff against a row of 5 %.
@@ -98,8 +103,10 @@ not built yet names the part of the project that will build it.
        the gap of noc_chain_shorted can not be measured.
      - serious
      - All eight phase nets are labelled in the top cell.
-     - Not built yet: the noc_chain_shorted fault comes with the clock generator and the top
-       layout.
+     - The nonoverlap_clock cell has all eight phase nets as ports, each labelled on its metal4
+       trunk at the cell's top edge, and signoff's lvs and pex checks of the cell pass with them.
+       Not built yet: the labels in the membrane's top cell and the noc_chain_shorted fault,
+       which come with the membrane layout.
    * - 10
      - A 5 x 5 array with one dummy ring leaves nine active places, and C and C1 fill them, so CL
        has no place.
@@ -144,11 +151,12 @@ could show it, or by reasoning where the part is not built yet, and each open on
    * - 3
      - A reset pulse that falls between two phase-1 starts is never sampled, so the membrane is
        not reset.
-     - not built yet
-     - The case holds for the plan as written. The clock generator must catch rst in a set
-       latch that is cleared only after the sampled reset has held for a whole cycle, and a
-       bench must apply a pulse of 0.6 us between two sampling edges. Pending row
-       ``haus:cell:reset_catch``.
+     - partly built
+     - The case holds for the plan as written. nonoverlap_clock catches rst in a set latch that
+       is cleared only after the sampled reset has held for a whole cycle. ``make noc-reset``
+       applies a pulse of 0.6 us between two sampling edges to the cell's schematic and finds it
+       caught at the next rising clk and held for 2.000 us. The reset bench on the membrane,
+       which must show C cleared, is not built yet. Pending row ``haus:cell:reset_catch``.
    * - 4
      - The CI budget has no room for the second chip's binding rows.
      - not built yet

@@ -76,12 +76,12 @@ def _size(args):
         return ota_bench.loop_at(corners[sizing.corner], 2, netlists, folder).ugf_hz
 
     if args.first:
-        sizing, rows, closing = size.run(loaded, args.tables, out)
+        sizing, rows, closing = size.run(loaded, args.tables, out, delays=args.delays)
         print("size: first sizing from the tables, not closed")
     else:
         # the wiring of what the closing run simulates; a schematic has none
         wiring = strays.load(args.ota_netlist, array)
-        sizing, rows, closing = size.run(loaded, args.tables, out, measure, wiring)
+        sizing, rows, closing = size.run(loaded, args.tables, out, measure, wiring, args.delays)
         print(f"size: closing at {closing['corner']}, phase 2, on "
               f"{args.ota_netlist or 'the schematic'} and {array}: "
               f"{closing['ugf_needed_hz'] / 1e6:.3f} MHz needed, "
@@ -95,16 +95,33 @@ def _size(args):
     limit = loaded["ota.phase_margin_min"]
     print(f"size: least predicted phase margin {margin:.1f} deg ({figure}, {corner}), "
           f"{'at or above' if margin >= limit else 'BELOW'} the spec file's {limit:g} deg")
+    _print_gaps("size", rows, args.delays)
     print(f"size: wrote sizing.json, membrane.param, membrane_params.tcl and predictions.csv "
           f"to {out}")
     return 0
 
 
+def _print_gaps(step, rows, delays):
+    if delays is None:
+        print(f"{step}: no delay table given, so no clock gap is predicted")
+        return
+    gaps = {(figure, corner): value for figure, corner, value in rows
+            if figure.startswith("clock.gap")}
+    for corner in dict.fromkeys(corner for _, corner in gaps):
+        print(f"{step}: clock gap at {corner:3} {gaps['clock.gap_min_ns', corner]:6.3f} ns to "
+              f"{gaps['clock.gap_max_ns', corner]:6.3f} ns, from {delays}")
+
+
 def _predict(args):
-    from . import size, strays
+    from . import clock, size, strays
     loaded = spec.load(args.spec)
     wiring = strays.load(args.ota_netlist, args.array)
-    rows = size.predict_wired(loaded, args.tables, args.sizing, wiring, args.out)
+    clock_wiring = None
+    if args.clock_netlist:
+        clock_wiring = strays.read(args.clock_netlist, "nonoverlap_clock", clock.PINS)
+    rows = size.predict_wired(loaded, args.tables, args.sizing, wiring, args.out, args.delays,
+                              clock_wiring)
+    _print_gaps("predict", rows, args.delays)
     print(f"predict: {len(rows)} figures of {args.sizing} with "
           f"{wiring.total() * 1e15:.0f} fF of extracted wiring, written to {args.out}")
     return 0
@@ -114,6 +131,8 @@ def _predict(args):
 DELEGATED = {
     "netlist":   ("netlist", "netlist an xschem schematic"),
     "ota-bench": ("ota_bench", "DC and loop-gain benches of the OTA"),
+    "clock-bench": ("clock_bench", "non-overlap gaps of the clock generator"),
+    "noc-reset": ("reset_check", "reset and leak gating of the clock generator"),
     "compare":   ("compare", "predictions against measured figures"),
 }
 
@@ -164,6 +183,8 @@ def main(argv=None):
     command.add_argument("--ota-netlist", help="OTA netlist of the closing run: the extraction "
                                                "of the first sizing's layout (default: the "
                                                "schematic)")
+    command.add_argument("--delays", help="delay table of the delay-element study, for the "
+                                           "clock gap")
     command.add_argument("--first", action="store_true",
                          help="write the sizing from the tables alone, without the closing run")
     command.set_defaults(run=_size)
@@ -175,6 +196,10 @@ def main(argv=None):
     command.add_argument("--sizing", required=True, help="sizing.json of haus size")
     command.add_argument("--ota-netlist", required=True, help="extracted OTA")
     command.add_argument("--array", required=True, help="extracted array")
+    command.add_argument("--delays", help="delay table of the delay-element study, for the "
+                                           "clock gap")
+    command.add_argument("--clock-netlist", help="extracted clock generator, whose wiring the "
+                                                 "gap counts")
     command.add_argument("--out", required=True, help="predictions file to write")
     command.set_defaults(run=_predict)
 

@@ -438,14 +438,16 @@ def gain_misses(rows, gain_min_db):
             if not (math.isfinite(value) and value >= gain_min_db)]
 
 
-def write_measured(path, rows):
+def write_measured(path, rows, units=None):
+    """measured.csv of (figure, corner, value) rows, each in its unit of units."""
+    units = UNITS if units is None else units
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["figure", "corner", "value", "unit"])
         for figure, corner, value in rows:
-            writer.writerow([figure, corner, f"{value:.6g}", UNITS[figure]])
+            writer.writerow([figure, corner, f"{value:.6g}", units[figure]])
     return path
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from haus import clock
+from haus import clock, delay_study
 
 CASES = Path(__file__).parent / "cases" / "clock"
 TABLE = (CASES / "delays.csv").read_text()
@@ -64,3 +64,54 @@ def test_a_missing_corner_fails():
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(clock.ClockError, match="delay table missing"):
         clock.predict(tmp_path / "none.csv", ["tt"])
+
+
+# ----------------------------------------------------------------------
+# Extracted wiring
+# ----------------------------------------------------------------------
+
+# fF on each path node, and one coupling between two of them
+WIRING = [("n2", "vss", 8e-15), ("xd21_m", "vss", 9e-15), ("d21", "vss", 9e-15),
+          ("xd22_m", "d21", 1e-15), ("e2", "vss", 20e-15),
+          ("n1", "vss", 7e-15), ("xd11_m", "vss", 9e-15), ("d11", "vss", 9e-15),
+          ("xd12_m", "vss", 8e-15), ("e1", "vss", 12e-15)]
+
+
+def test_wiring_adds_its_slope_times_each_node():
+    rows = dict(((f, c), v) for f, c, v in
+                clock.predict(CASES / "delays.csv", ["tt"], WIRING))
+    element = (3.05 - 2.25) / 20
+    phase2 = 0.6 + 4.5 + (0.8 - 0.6) / 10 * 8 + element * (9 + 10 + 1 + 20)
+    phase1 = 0.4 + 4.5 + (0.5 - 0.4) / 10 * 7 + element * (9 + 9 + 8 + 12)
+    assert rows["clock.gap_max_ns", "tt"] == pytest.approx(phase2)
+    assert rows["clock.gap_min_ns", "tt"] == pytest.approx(phase1)
+
+
+def test_wiring_on_another_net_changes_nothing():
+    plain = clock.predict(CASES / "delays.csv", ["tt"], WIRING)
+    more = clock.predict(CASES / "delays.csv", ["tt"], WIRING + [("l1", "vss", 50e-15)])
+    assert plain == more
+
+
+def test_wiring_without_a_path_node_fails():
+    with pytest.raises(clock.ClockError, match="no wiring on e2"):
+        clock.predict(CASES / "delays.csv", ["tt"], [w for w in WIRING if w[0] != "e2"])
+
+
+def test_wiring_without_loaded_rows_fails(tmp_path):
+    text = "\n".join(line for line in TABLE.splitlines() if "_loaded" not in line) + "\n"
+    with pytest.raises(clock.ClockError, match="no nor3_loaded at tt"):
+        clock.predict(write(tmp_path, text), ["tt"], WIRING)
+
+
+def test_a_loaded_row_faster_than_its_part_fails(tmp_path):
+    text = TABLE.replace("long_inverter_loaded,tt,3.05", "long_inverter_loaded,tt,2.0")
+    with pytest.raises(clock.ClockError, match="not slower"):
+        clock.predict(write(tmp_path, text), ["tt"], WIRING)
+
+
+def test_the_study_loads_what_the_slope_assumes():
+    deck = delay_study.DECK.read_text().splitlines()
+    added = [line.split() for line in deck if line[:1].lower() == "c"]
+    assert len(added) == 4
+    assert all(words[3] == f"{clock.EXTRA_FF:g}f" for words in added)

@@ -1,0 +1,172 @@
+=========================================
+Non-overlapping clock generator
+=========================================
+
+1 Design
+========
+
+The cell ``nonoverlap_clock`` makes the two non-overlapping phases of the membrane integrator
+from the master clock, with an early and a late version of each phase and every complement, and
+it gates the leak and reset switches. It is the NOR latch of the paper "Non Overlapping Clocks
+for Switched Capacitor Circuits" (D. V. Agrawal and M. L. Pate, section III, figure 2) with a
+delay chain in each feedback path. Phase 1 is clk high and phase 2 is clk low.
+
+The cell contains the blocks below, 166 transistors in all (83 nfet_01v8, 83 pfet_01v8).
+
+=======================  ====================================================================
+Block                    Function
+=======================  ====================================================================
+NOR latch                x = NOR(clk, rsti) starts phase 1 through n1 = NOR(x, l2); phase 2
+                         starts at n2 = NOR(clk, l1, rsti)
+Delay chains             three long-channel elements on each side (section 2): the early tap
+                         (e1, e2) after two, the late tap (l1, l2) after three
+Phase drivers            two inverters on each tap: phi1_b and phi1 from l1, phi1e_b and
+                         phi1e from e1, and the same for phase 2
+Reset catch              a NOR set latch (held), set by rst at once and cleared when rst is low
+                         and the internal reset has been asserted for a whole cycle
+Resampling               three rising-edge flip-flops on clk: rsti from held, rsti_d from rsti,
+                         leak_s from leak_en
+Leak gating              phi1_leak = l1 and leak_s; phi2e_leak = e2 and leak_g, where leak_g is
+                         leak_s through a latch that is open while phi1 is high
+Reset driver             reset and reset_b from rsti
+=======================  ====================================================================
+
+The ports are given in the table below, in the order of the schematic's symbol.
+
+=================  =========  ==================================================================
+Port               Direction  Function
+=================  =========  ==================================================================
+vdd, vss           supply     1.8 V and ground
+clk                input      master clock, phase 1 while high
+rst                input      reset, active high, asynchronous
+leak_en            input      leak enable, active high, asynchronous
+phi1, phi1_b       output     late phase 1 and its complement (S2)
+phi1e, phi1e_b     output     early phase 1, one element ahead of phi1 (S3)
+phi2, phi2_b       output     late phase 2 (S1)
+phi2e, phi2e_b     output     early phase 2 (S4)
+phi1_leak, _b      output     phi1 while the leak is enabled (S5)
+phi2e_leak, _b     output     phi2e while the leak is enabled (S6)
+reset, reset_b     output     internal reset (S7)
+=================  =========  ==================================================================
+
+2 Operation
+===========
+
+A rising clk pulls n2 low at once. The low travels through the phase-2 chain, and phase 2
+ends when l2 falls. n1 then rises, and phase 1 begins one NOR and two elements later at the
+early tap e1. A falling clk ends phase 1 the same way and starts phase 2 through n2. The gap
+between the families is therefore one NOR delay and two element delays, about 5 ns at the
+typical corner, and the early phase leads the late one by one element at both edges.
+
+The delay element is the long-channel inverter pair chosen by the delay-element study
+(doc/delay_element.rst): two inverters with nfet 0.42/1 and pfet 0.84/1, each output loaded by
+an nfet and a pfet MOS capacitor of 1/1. Its spread over the corners and crossings is 0.73 to
+1.31 times its typical delay.
+
+rst sets the catch latch at once, so a pulse shorter than a cycle is never lost. The first rising
+clk edge after it, which starts a phase 1, samples the latch into rsti. While rsti is high, x and
+n2 are forced low, so phase 1 is held and phase 2 never starts, and reset closes S7. rsti_d
+follows rsti one cycle later. The latch is cleared when rsti_d is high and rst is low, so the
+internal reset lasts at least two cycles, and it falls at a rising clk edge. The phase 1 that
+was held then runs to its normal end, and the first integration is a whole phase 2.
+
+leak_en is sampled by the same rising edge into leak_s, before phi1 rises, so phi1_leak closes
+with a whole phase 1. phi2e_leak takes leak_s only through a latch that is open during phi1, so
+a change of leak_en never reaches S6 in the middle of a phase 2, and every leak enable starts
+with a whole S5 phase before S6 first closes.
+
+3 Layout
+========
+
+``mag/nonoverlap_clock.tcl`` places the kit's device generators in five stripes, each an nfet
+row under a pfet row in its own guard ring: the reset catch with the first flip-flop, the
+other two flip-flops, the phase-1 chain with its NORs, the phase-2 chain, and the drivers with
+the leak gating. The rows and their metal3 channels are routed by ``mag/rows.tcl``, which the
+OTA's layout uses too. A net that spans two channels, and every port, gets a metal4 trunk over
+the rows at the free slot nearest its pins, and the trunk of each port runs to the top edge of
+the cell, where it carries the port's label. vdd and vss are metal2 trunks on the left.
+
+The cell is 36.96 um by 78.16 um (2,889 um2), against 800 um2 in the architecture's area
+estimate. Its metal4 trunks block that layer over the cell. DRC (Magic and KLayout), LVS and
+extraction are run by ``signoff run signoff/membrane.toml``.
+
+4 Gap
+=====
+
+The gap bench ``xschem/tb_noc_gap.sch`` (control script ``benches/tb_noc_gap.control``) runs
+the cell at every corner of the lock, with the gates of the switches that each output will drive
+as its load, and ``haus clock-bench`` measures the gap as the architecture defines it over both
+transitions and five cycles. haus predicts the gap from the study's table as one NOR rise and
+two element rises. For the extracted cell it adds each path node's extracted capacitance times
+the slope of the delay against load, which the study measures with 10 fF added to each node
+(``long_inverter_loaded``, ``nor2_loaded``, ``nor3_loaded``).
+
+The figures below were measured by ``make CHIP=membrane compare`` (``haus clock-bench`` on
+``build/membrane/nonoverlap_clock/nonoverlap_clock.spice``, netlisted from the schematic, and on
+signoff's extraction of the layout), and predicted by ``haus size`` and ``haus predict`` from
+``build/delay_element/delays.csv``. Each switch device of the load is 2 um wide until the
+switches are sized, and the bench holds a 2 ns maximum step with ``trtol`` = 1, which keeps the
+gaps within 0.1 % of a run at a 0.1 ns step.
+
+======  ===========  ===========  ===========  ===========  ===========  ===========
+Corner  Predicted,   Schematic    Predicted,   Extracted    Margin to    Margin to
+        schematic    (ns)         extracted    (ns)         gap_min      gap_max
+        (ns)                      (ns)                      (ns)         (ns)
+======  ===========  ===========  ===========  ===========  ===========  ===========
+tt      4.74 - 4.74  4.72 - 4.84  6.73 - 6.98  7.23 - 7.53  +2.72        +7.47
+ss      6.17 - 6.18  6.19 - 6.33  8.79 - 9.14  9.46 - 9.92  +4.19        +5.08
+ff      3.49 - 3.50  3.46 - 3.57  4.97 - 5.14  5.31 - 5.50  +1.46        +9.43
+======  ===========  ===========  ===========  ===========  ===========  ===========
+
+Each pair is the least and the greatest gap over both transitions and five cycles. The margins
+are taken over the schematic and the extracted cell together. Every figure is within 8.6 % of
+its prediction, against the tolerance of 30 %. The wiring of the layout, about 8 fF to 9 fF on
+each node of the chains and 12 fF to 21 fF on the early taps, lengthens the gap by about half,
+and the prediction of the extracted cell counts it.
+
+5 Reset and leak gating
+=======================
+
+``make CHIP=membrane noc-reset`` runs ``haus noc-reset`` with ``xschem/tb_noc_reset.sch``
+(control script ``benches/tb_noc_reset.control``) on the schematic at tt for 33 cycles. rst is
+asserted for the first cycle, then given a 0.6 us pulse between two phase-1 starts (3.6 us to
+4.2 us), a pulse over a phase-1 start (8.3 us to 8.7 us), rising edges in phase 1 and in phase 2,
+and a pulse while the leak is on. leak_en rises and falls once in each phase. The run passed all
+42 of its checks, and the results are summarised below.
+
+==========================================  =================================================
+Check                                       Measured
+==========================================  =================================================
+reset rises only at a rising clk            0.343 ns after the edge, each of five pulses
+every rst pulse is caught                   the 0.6 us pulse at the next edge (4.5001 us)
+no phase 2 while reset is high              no phi2 or phi2e rise in any of six intervals
+reset held at least a cycle                 2.000 us each time
+release at a rising clk, then a whole       reset falls 0.31 ns to 0.32 ns after the edge,
+phase 2                                     phi2 closes 14.3 ns after the next clk fall
+                                            and opens 7.1 ns after the rise that follows
+leak enable starts with a whole S5 phase    phi1_leak closes at the next phase 1, then
+                                            phi2e_leak, for enables in phase 1 and phase 2
+no gate after a leak disable                neither gate closes after the next rising clk
+no glitch on a leak gate                    shortest closure 0.4923 us
+==========================================  =================================================
+
+The run took 20.3 s. The checks of ``haus noc-reset`` have their own tests in
+``tests/test_clock_bench.py``, with synthetic edges that meet each rule and that just miss it.
+
+6 Limits of the design
+======================
+
+The points below are known and not changed in this release.
+
+1. rst is asynchronous and passes through one flip-flop (xf1) into rsti. A rising clk that
+   meets a rising held can leave xf1 slow to resolve. The NOR latch does not see it while clk is
+   high, because x and n2 are low then, but reset, reset_b and the rsti_d flip-flop do. A second
+   flip-flop in front of rsti would make this unlikely at the cost of one more cycle of delay,
+   and no bench here tests a rst edge placed on the clk edge.
+2. The catch acts at once, but reset and the phase-1 hold need a rising clk, so with the clock
+   stopped rst does not reach the outputs.
+3. A static operating point with rst low can settle on the balance point of the rsti_d
+   flip-flop's slave loop, where rsti_d sits near 0.88 V and about 31 uA flows from vdd. Every
+   bench here asserts rst for its first cycle and reads no figure before the release, so the
+   transient leaves that point first.
+4. The cell is 3.6 times the area estimate of the architecture (section 3).

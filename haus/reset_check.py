@@ -1,0 +1,395 @@
+# ----------------------------------------------------------------------
+# reset_check.py  Reset and leak gating of the clock generator
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist, ngspice, spec
+from .clock_bench import (corner_param, crossings, limits_path, ns, run_rows, select_corners,
+                          stage, testbench, timed, us)
+from .ota_bench import BenchError, read_table
+
+RESET_BENCH   = "tb_noc_reset"
+RESET_DATA    = "tb_noc_reset.txt"
+RESET_NETS    = ("clk", "rst", "leak_en", "phi1", "phi1e", "phi2", "phi2e", "phi1_leak",
+                 "phi2e_leak", "reset")
+RESET_COLUMNS = ("time",) + tuple(f"v({net})" for net in RESET_NETS)
+LEAK_GATES    = ("phi1_leak", "phi2e_leak")
+
+EDGE_DELAY    = 50e-9    # s, a response this soon after a clk edge is taken as at that edge
+ALIGN         = 5e-9     # s, a leak gate and its phase switch together within this
+PULSE_MIN     = 100e-9   # s, shortest pulse of a leak gate
+GLITCH_LEVELS = {"10": 0.1, "90": 0.9}    # fractions of vdd besides the half
+
+
+@dataclass(frozen=True)
+class Trace:
+    high: bool             # at the start of the record
+    edges: tuple           # (time, rising) in time order
+
+    @property
+    def rises(self):
+        return [t for t, rising in self.edges if rising]
+
+    @property
+    def falls(self):
+        return [t for t, rising in self.edges if not rising]
+
+    def at(self, t):
+        """Level just after t."""
+        before = [rising for when, rising in self.edges if when <= t]
+        return before[-1] if before else self.high
+
+    def pulses(self, start, stop, high=True):
+        """High (or low) intervals, cut at the ends of the record."""
+        found, begin = [], start if self.high == high else None
+        for t, rising in self.edges:
+            if rising == high:
+                begin = t
+            elif begin is not None:
+                found.append((begin, t))
+                begin = None
+        if begin is not None:
+            found.append((begin, stop))
+        return found
+
+
+@dataclass(frozen=True)
+class Record:
+    start: float
+    stop: float
+    period: float
+    traces: dict           # net at half vdd, and net/10 and net/90 of the leak gates
+
+    def __getitem__(self, name):
+        return self.traces[name]
+
+    def phase(self, t):
+        return "phase 1" if self["clk"].at(t) else "phase 2"
+
+    def whole_pulses(self, name, high=True):
+        """Pulses that begin and end inside the record."""
+        return [(a, b) for a, b in self[name].pulses(self.start, self.stop, high)
+                if a > self.start and b < self.stop]
+
+
+@dataclass(frozen=True)
+class Check:
+    passed: bool
+    text: str
+
+
+def _last(times, t):
+    before = [when for when in times if when <= t]
+    return before[-1] if before else None
+
+
+def _first(times, t):
+    after = [when for when in times if when > t]
+    return after[0] if after else None
+
+
+def _near(times, t, window=ALIGN):
+    return any(abs(when - t) <= window for when in times)
+
+
+# ----------------------------------------------------------------------
+# Reset
+# ----------------------------------------------------------------------
+
+def check_reset_edges(record):
+    """reset rises only at a rising clk edge."""
+    checks = []
+    for t in record["reset"].rises:
+        edge = _last(record["clk"].rises, t)
+        if edge is not None and t - edge <= EDGE_DELAY:
+            checks.append(Check(True, f"reset rises at {us(t)}, {ns(t - edge)} after the clk "
+                                      f"rise at {us(edge)}"))
+        else:
+            where = f"the last clk rise at {us(edge)}" if edge is not None else "no clk rise"
+            checks.append(Check(False, f"reset rises at {us(t)} in {record.phase(t)}, not at a "
+                                       f"rising clk edge ({where})"))
+    return checks
+
+
+def check_rst_caught(record):
+    """Every rst pulse sets reset at the next rising clk edge."""
+    pulses = record["rst"].pulses(record.start, record.stop)
+    if not pulses:
+        return [Check(False, "rst never rises in the record, so no reset is tried")]
+    checks = []
+    for begin, end in pulses:
+        pulse = f"rst pulse {us(begin)} to {us(end)}, rising in {record.phase(begin)},"
+        edge = _first(record["clk"].rises, begin)
+        if edge is None:
+            checks.append(Check(False, f"{pulse}: no clk rise after it in the record"))
+            continue
+        rise = _first(record["reset"].rises, edge - EDGE_DELAY)
+        if record["reset"].at(edge + EDGE_DELAY):
+            how = (f"rises at {us(rise)}" if rise is not None and rise <= edge + EDGE_DELAY
+                   else "already high")
+            checks.append(Check(True, f"{pulse} caught at the clk rise at {us(edge)}: reset "
+                                      f"{how}"))
+        else:
+            checks.append(Check(False, f"{pulse} missed: reset is low after the clk rise at "
+                                       f"{us(edge)}"))
+    return checks
+
+
+def check_phase1_held(record):
+    """Phase 2 never rises while reset is high, and phase 1 stays closed."""
+    pulses = record["reset"].pulses(record.start, record.stop)
+    if not pulses:
+        return [Check(False, "reset is never high in the record")]
+    checks = []
+    for begin, end in pulses:
+        moves = [f"{net} rises at {us(t)}" for net in ("phi2", "phi2e")
+                 for t in record[net].rises if begin <= t <= end]
+        moves += [f"{net} falls at {us(t)}" for net in ("phi1", "phi1e")
+                  for t in record[net].falls if begin <= t <= end]
+        span = f"reset high {us(begin)} to {us(end)}"
+        if moves:
+            checks.append(Check(False, f"{span}: {', '.join(moves)}"))
+        else:
+            checks.append(Check(True, f"{span}: no phi2 or phi2e rise, phi1 and phi1e held"))
+    return checks
+
+
+def _phase2_after(record, release):
+    """Whole phase 2 after a release: phi2 and phi2e close at the clk fall, open at the rise."""
+    fall = _first(record["clk"].falls, release)
+    rise = _first(record["clk"].rises, fall) if fall is not None else None
+    if rise is None:
+        return Check(False, f"reset released at {us(release)}: the record ends before the "
+                            f"phase 2 after it is over")
+    parts, whole = [], True
+    for net in ("phi2", "phi2e"):
+        opens = _first(record[net].rises, release)
+        closes = _first(record[net].falls, opens) if opens is not None else None
+        if opens is None or closes is None:
+            parts.append(f"{net} does not pulse")
+            whole = False
+            continue
+        parts.append(f"{net} {us(opens)} to {us(closes)}")
+        whole &= 0 <= opens - fall <= EDGE_DELAY and 0 <= closes - rise <= EDGE_DELAY
+    again = _first(record["reset"].rises, release)
+    if again is not None and again <= rise:
+        parts.append(f"reset again at {us(again)}")
+        whole = False
+    state = "whole phase 2 follows" if whole else "no whole phase 2 follows"
+    return Check(whole, f"reset released at {us(release)}: {state} between the clk fall at "
+                        f"{us(fall)} and the rise at {us(rise)} ({', '.join(parts)})")
+
+
+def check_release(record):
+    """reset is held a whole cycle at least, released at a rising clk edge, then phase 2."""
+    pulses = [(a, b) for a, b in record["reset"].pulses(record.start, record.stop)
+              if b < record.stop]
+    if not pulses:
+        return [Check(False, "reset is never released in the record")]
+    checks = []
+    for begin, end in pulses:
+        if begin > record.start:
+            held = end - begin
+            checks.append(Check(held >= record.period - EDGE_DELAY,
+                                f"reset held {us(held)} from {us(begin)}, "
+                                f"{'at least' if held >= record.period - EDGE_DELAY else 'less than'}"
+                                f" a cycle of {us(record.period)}"))
+        edge = _last(record["clk"].rises, end)
+        if edge is not None and end - edge <= EDGE_DELAY:
+            checks.append(Check(True, f"reset falls at {us(end)}, {ns(end - edge)} after the "
+                                      f"clk rise at {us(edge)}"))
+        else:
+            checks.append(Check(False, f"reset falls at {us(end)} in {record.phase(end)}, not at "
+                                       f"a rising clk edge"))
+        checks.append(_phase2_after(record, end))
+    return checks
+
+
+# ----------------------------------------------------------------------
+# Leak gates
+# ----------------------------------------------------------------------
+
+def check_leak_closures(record):
+    """Each phi1_leak closure is a whole phi1, and each phi2e_leak closure a whole phi2e after
+    a whole phi1_leak closure in the phase 1 before it."""
+    checks, misses = [], []
+    phi1_leak = record.whole_pulses("phi1_leak")
+    for begin, end in phi1_leak:
+        if not (_near(record["phi1"].rises, begin) and _near(record["phi1"].falls, end)):
+            misses.append(f"phi1_leak closes {us(begin)} to {us(end)}, not with phi1")
+    count = 0
+    for begin, end in record["phi2e_leak"].pulses(record.start, record.stop):
+        if begin <= record.start:
+            continue
+        count += 1
+        if end < record.stop and not (_near(record["phi2e"].rises, begin)
+                                      and _near(record["phi2e"].falls, end)):
+            misses.append(f"phi2e_leak closes {us(begin)} to {us(end)}, not with phi2e")
+        before = [pulse for pulse in phi1_leak if pulse[1] <= begin]
+        phi1_fall = _last(record["phi1"].falls, begin)
+        if not before or phi1_fall is None or abs(before[-1][1] - phi1_fall) > ALIGN:
+            last = f"the last ends at {us(before[-1][1])}" if before else "none before it"
+            misses.append(f"phi2e_leak rises at {us(begin)} with no whole phi1_leak closure in "
+                          f"the phase 1 before it ({last})")
+    if not phi1_leak or not count:
+        misses.append(f"{len(phi1_leak)} whole phi1_leak and {count} phi2e_leak closures in "
+                      f"the record, so the leak is not tried")
+    checks += [Check(False, text) for text in misses]
+    if not misses:
+        checks.append(Check(True, f"{len(phi1_leak)} phi1_leak closures each with a whole phi1, "
+                                  f"{count} phi2e_leak closures each with a whole phi2e after a "
+                                  f"whole phi1_leak closure"))
+    return checks
+
+
+def check_leak_enable(record):
+    """leak_en acts at the next rising clk edge, with S5 first, and stops both gates."""
+    checks = []
+    enable = record["leak_en"]
+    if not enable.rises or not enable.falls:
+        checks.append(Check(False, f"leak_en rises {len(enable.rises)} and falls "
+                                   f"{len(enable.falls)} times, so its gating is not tried"))
+    for t in enable.rises:
+        head = f"leak_en rises at {us(t)} in {record.phase(t)}"
+        edge = _first(record["clk"].rises, t)
+        opens = _first(record["phi1_leak"].rises, t)
+        if edge is None or opens is None:
+            checks.append(Check(False, f"{head}: no phi1_leak closure after it"))
+            continue
+        closes = _first(record["phi1_leak"].falls, opens)
+        second = _first(record["phi2e_leak"].rises, t)
+        if not 0 <= opens - edge <= EDGE_DELAY:
+            checks.append(Check(False, f"{head}: phi1_leak first rises at {us(opens)}, not at "
+                                       f"the clk rise at {us(edge)}"))
+        elif second is None or closes is None or second < closes:
+            at = us(second) if second is not None else "never"
+            checks.append(Check(False, f"{head}: phi2e_leak rises at {at}, before the first "
+                                       f"phi1_leak closure from {us(opens)} is over"))
+        else:
+            checks.append(Check(True, f"{head}: phi1_leak closes {us(opens)} to {us(closes)}, "
+                                      f"then phi2e_leak from {us(second)}"))
+    for t in enable.falls:
+        head = f"leak_en falls at {us(t)} in {record.phase(t)}"
+        edge = _first(record["clk"].rises, t)
+        if edge is None:
+            checks.append(Check(False, f"{head}: no clk rise after it in the record"))
+            continue
+        until = _first(enable.rises, t) or record.stop
+        late = [f"{gate} rises at {us(when)}" for gate in LEAK_GATES
+                for when in record[gate].rises if edge + EDGE_DELAY < when < until]
+        if late:
+            checks.append(Check(False, f"{head}: {', '.join(late)}"))
+        else:
+            checks.append(Check(True, f"{head}: neither leak gate closes after the clk rise at "
+                                      f"{us(edge)}"))
+    return checks
+
+
+def check_glitches(record):
+    """No pulse of a leak gate, high or low, at 10, 50 or 90 % of vdd, is shorter than 100 ns."""
+    checks = []
+    for gate in LEAK_GATES:
+        shortest, misses = None, []
+        for name in (gate,) + tuple(f"{gate}/{key}" for key in GLITCH_LEVELS):
+            for high in (True, False):
+                for begin, end in record.whole_pulses(name, high):
+                    width = end - begin
+                    if width < PULSE_MIN:
+                        misses.append(f"{name} {'high' if high else 'low'} for {ns(width)} at "
+                                      f"{us(begin)}")
+                    shortest = width if shortest is None else min(shortest, width)
+        if misses:
+            checks.append(Check(False, f"{gate} glitches: {', '.join(misses)}"))
+        else:
+            least = us(shortest) if shortest is not None else "none"
+            checks.append(Check(True, f"{gate}: no pulse shorter than {ns(PULSE_MIN)}, the "
+                                      f"shortest is {least}"))
+    return checks
+
+
+CHECKS = (check_reset_edges, check_rst_caught, check_phase1_held, check_release,
+          check_leak_closures, check_leak_enable, check_glitches)
+
+
+def check(record):
+    return [found for function in CHECKS for found in function(record)]
+
+
+# ----------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------
+
+def build_record(times, nets, vdd, period):
+    """Traces of the nets at half vdd, and of the leak gates at 10 and 90 % as well."""
+    times = np.asarray(times, dtype=float)
+    traces = {}
+    for net in RESET_NETS:
+        values = np.asarray(nets[net], dtype=float)
+        traces[net] = Trace(bool(values[0] > vdd / 2), tuple(crossings(times, values, vdd / 2)))
+    for gate in LEAK_GATES:
+        values = np.asarray(nets[gate], dtype=float)
+        for key, fraction in GLITCH_LEVELS.items():
+            level = fraction * vdd
+            traces[f"{gate}/{key}"] = Trace(bool(values[0] > level),
+                                            tuple(crossings(times, values, level)))
+    return Record(float(times[0]), float(times[-1]), period, traces)
+
+
+def read_record(folder, log_text, vdd, period):
+    folder = Path(folder)
+    rows = run_rows(folder, log_text, "reset")
+    table = read_table(folder / RESET_DATA, RESET_COLUMNS, rows)
+    nets = {net: table[:, column] for column, net in enumerate(RESET_NETS, 1)}
+    return build_record(table[:, 0], nets, vdd, period)
+
+
+def run_reset(corner, noc, folder):
+    """The reset bench at one corner; returns its checks and run time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = testbench(RESET_BENCH, folder)
+    job = stage(folder / corner.name, corner, RESET_BENCH, deck, noc, RESET_DATA)
+    log, seconds = timed(job)
+    record = read_record(job[1], log, corner.vdd, 1 / corner_param(corner, "fclk"))
+    return check(record), seconds
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="haus noc-reset",
+                                     description="reset and leak gating of the clock generator")
+    parser.add_argument("spec", help="spec file; names the limits file and its corners")
+    parser.add_argument("--noc", required=True, help="nonoverlap_clock netlist")
+    parser.add_argument("--out", required=True, help="folder of the run")
+    parser.add_argument("--corner", default="tt", help="corner of the run (default tt)")
+    args = parser.parse_args(argv)
+
+    try:
+        loaded = spec.load(args.spec)
+        if "," in args.corner:
+            raise BenchError(f"one corner expected, not {args.corner}")
+        corner = select_corners(limits_path(loaded), args.corner)[0]
+        checks, seconds = run_reset(corner, Path(args.noc), Path(args.out))
+    except (BenchError, ngspice.SimulationError, netlist.NetlistError, spec.SpecError) as error:
+        print(f"noc-reset: {error}", file=sys.stderr)
+        return 2
+
+    for found in checks:
+        print(f"noc-reset: {'ok  ' if found.passed else 'MISS'} {found.text}")
+    missed = sum(1 for found in checks if not found.passed)
+    print(f"noc-reset: {corner.name} {RESET_BENCH} {seconds:.1f} s, {len(checks)} checks, "
+          f"{missed} missed")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,11 +2,13 @@
 
 haus (Hand Analysis Up to Silicon) sizes switched-capacitor cells on the SKY130 1.8 V devices
 from one spec file and writes their schematics, layouts and hand-over views. Its first block is
-the membrane integrator of an SC neuron. This release builds two cells of the membrane from
+the membrane integrator of an SC neuron. This release builds three cells of the membrane from
 `specs/membrane.toml` and signs them off in DRC, LVS and extraction: the common-centroid MIM
-capacitor array (`cap_array`) and the folded-cascode OTA (`ota`), sized from gm/ID tables of the
-kit and checked against its predictions on the schematic and on the extracted netlist. The
-other cells stand in `signoff/pending` with their reasons.
+capacitor array (`cap_array`), the folded-cascode OTA (`ota`), sized from gm/ID tables of the
+kit, and the non-overlapping clock generator (`nonoverlap_clock`), whose delay element was
+chosen by a study. The OTA and the clock generator are checked against haus's predictions on
+the schematic and on the extracted netlist. The other cells stand in `signoff/pending` with
+their reasons.
 
 ## 1 Use
 
@@ -15,9 +17,10 @@ Two commands on a fresh machine, from the repository's root:
     make          # build everything from specs/membrane.toml and sign it off
     make test     # the tests
 
-`make` installs the package (`pip install -e .`), builds the gm/ID tables, writes and draws the
-array, sizes the OTA in two passes (the second closes the sizing on the first layout's
-extraction), draws it, runs the OTA benches on the schematic and on the extraction, compares
+`make` installs the package (`pip install -e .`), builds the gm/ID tables, runs the
+delay-element study, writes and draws the array, sizes the OTA in two passes (the second closes
+the sizing on the first layout's extraction), draws it and the clock generator, runs the OTA
+benches and the clock generator's gap bench on the schematics and on the extractions, compares
 them with haus's predictions, and then runs `signoff run signoff/membrane.toml`. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is
 listed in `signoff/pending`, and nothing is signed off while that list holds a row.
@@ -31,8 +34,8 @@ The project needs the tools below on the PATH, with the sky130A kit under `$PDK_
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults and the locked limits |
 | magic | layouts from Tcl, with the kit's device generators |
-| ngspice | gm/ID tables, the OTA benches, the closing run of the sizing, the matching study |
-| xschem | netlists of the OTA schematic and of its testbenches (it wants a `~/.xschem` folder) |
+| ngspice | gm/ID tables, the OTA and clock benches, the closing run of the sizing, the matching and delay-element studies |
+| xschem | netlists of the OTA and clock schematics and of their testbenches (it wants a `~/.xschem` folder) |
 | python3 with klayout | the haus package and `haus check-layout` |
 
 ## 3 Commands
@@ -48,16 +51,20 @@ name before it writes anything.
 | `haus check-layout GDS --spec SPEC` | fails when a dummy of the ring or the guard ring is missing or open |
 | `haus tables --out DIR` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing of the lock |
 | `haus size SPEC --first --out DIR` | the OTA sized from the tables alone |
-| `haus size SPEC --ota-netlist X --array Y --out DIR` | the sizing closed by one loop-bench run at ss on the netlists X and Y, their wiring counted; writes `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv` |
-| `haus predict SPEC --sizing J --ota-netlist X --array Y --out CSV` | the predictions of a drawn sizing with the wiring of its extraction |
+| `haus size SPEC --ota-netlist X --array Y --delays D --out DIR` | the sizing closed by one loop-bench run at ss on the netlists X and Y, their wiring counted; writes `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv`, with the clock gap predicted from the delay table D |
+| `haus predict SPEC --sizing J --ota-netlist X --array Y --clock-netlist N --delays D --out CSV` | the predictions of a drawn sizing with the wiring of its extraction, the clock gap with the wiring of the extracted clock generator N |
 | `haus netlist SCH --out DIR` | an xschem netlist, with the `.param` include substituted for LVS |
 | `haus ota-bench SPEC --ota X --cap-array Y --out DIR` | DC and loop-gain benches of the OTA at every corner; writes `measured.csv` |
-| `haus compare PREDICTIONS MEASURED...` | each figure against its prediction with the tolerances of architecture table 3.3; fails on any miss |
+| `haus clock-bench SPEC --noc N --out DIR` | the clock generator's least and greatest gap at every corner; writes `measured.csv` and fails where a gap row is missed |
+| `haus noc-reset SPEC --noc N --out DIR` | rst and leak_en toggled in each phase at tt; fails where reset, the phase-1 hold or the leak gating acts out of turn |
+| `haus compare PREDICTIONS LABEL=MEASURED[,MEASURED]...` | each figure against its prediction with the tolerances of architecture table 3.3; fails on any miss |
+| `python3 -m haus.delay_study --out DIR` | the delay-element study: delays, levels and current of each element at every corner and crossing, and the element chosen |
 
 The make targets run the steps one by one, for the chip that `CHIP` names (`membrane` by
-default, or `membrane_250k`): `tables`, `emit`, `array`, `check-layout`, `first` (first sizing,
-drawn and extracted), `size`, `netlists`, `ota`, `layout`, `extract`, `predictions`,
-`ota-benches`, `compare`, `matching`, `review-probes` and `signoff`.
+default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check-layout`,
+`first` (first sizing, drawn and extracted), `size`, `netlists`, `ota`, `clock`, `layout`,
+`extract`, `predictions`, `ota-benches`, `clock-benches`, `noc-reset`, `compare`, `matching`,
+`review-probes` and `signoff`.
 
 ## 4 Layout of the repository
 
@@ -66,12 +73,12 @@ drawn and extracted), `size`, `netlists`, `ota`, `layout`, `extract`, `predictio
 | haus/ | the Python package |
 | specs/ | `membrane.toml` (1 MHz, weight 1/8) and `membrane_250k.toml` (250 kHz, weight 1/4) |
 | signoff/ | sign-off configuration, the locked limits files and `pending` |
-| xschem/ | the OTA's schematic and symbol, the array's symbol and the OTA testbenches |
-| mag/ | the OTA's parametric Magic Tcl layout |
+| xschem/ | schematics and symbols of the OTA and the clock generator (its gates are the `noc_*` cells), the array's symbol, and the testbenches |
+| mag/ | Magic Tcl layouts of the OTA (parametric) and the clock generator, and `rows.tcl`, the device rows and channel routing that both use |
 | benches/ | ngspice control scripts of the testbenches |
 | studies/ | decks of the studies |
 | tests/ | pytest, with `cases/` (own inputs), `fixtures/` and `faults/` (planted bugs) |
-| doc/ | design review, the OTA's design report and study reports |
+| doc/ | design review, the OTA's and the clock generator's design reports, and study reports |
 | build/ | everything made, never committed |
 
 The limits files in `signoff/` are copies of the locked specification and are never edited;
