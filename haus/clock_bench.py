@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import netlist, ngspice, ota_bench, spec
-from .ota_bench import BenchError, expected_rows, read_table, strip_subckt
+from .ota_bench import (BenchError, corner_param, expected_rows, read_table, strip_subckt,
+                        timed)
 
 ROOT     = Path(__file__).resolve().parents[1]
 BENCHES  = ROOT / "benches"
@@ -321,20 +321,6 @@ def stage(folder, corner, name, deck, noc, data):
     shutil.copyfile(noc, folder / DUT_FILE)
     shutil.copyfile(BENCHES / f"{name}.control", folder / f"{name}.control")
     return deck, folder, f"{name}.spice"
-
-
-def timed(job):
-    deck, folder, name = job
-    start = time.monotonic()
-    log = ngspice.run(deck, folder, name)
-    return log, time.monotonic() - start
-
-
-def corner_param(corner, name):
-    values = dict(corner.params)
-    if name not in values:
-        raise BenchError(f"corner {corner.name}: no parameter {name}")
-    return float(values[name])
 
 
 def select_corners(limits, wanted=None):

@@ -364,14 +364,14 @@ def stage(folder, corner, name, deck, netlists):
     return deck, folder, f"{name}.spice"
 
 
-def _timed(job):
+def timed(job):
     deck, folder, name = job
     start = time.monotonic()
     log = ngspice.run(deck, folder, name)
     return log, time.monotonic() - start
 
 
-def _param(corner, name):
+def corner_param(corner, name):
     values = dict(corner.params)
     if name not in values:
         raise BenchError(f"corner {corner.name}: no parameter {name}")
@@ -392,7 +392,7 @@ def loop_at(corner, phase, netlists, folder, deck=None):
     folder = Path(folder)
     deck = deck or testbench("tb_ota_loop", folder)
     job = stage(folder / f"{corner.name}_loop", corner, "tb_ota_loop", deck, netlists)
-    log, _ = _timed(job)
+    log, _ = timed(job)
     return read_loop(job[1], log, 0.0, corner.vdd)[phase]
 
 
@@ -409,13 +409,13 @@ def run_benches(corners, netlists, folder, vout_min, vout_max, gain_min_db=GAIN_
             keys.append((corner, name))
     workers = workers or len(os.sched_getaffinity(0)) or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(_timed, jobs))
+        done = list(pool.map(timed, jobs))
 
     rows, times = [], []
     for (corner, name), (_, run_folder, _), (log, seconds) in zip(keys, jobs, done):
         times.append((corner.name, name, seconds))
         if name == "tb_ota_dc":
-            result = read_dc(run_folder, log, _param(corner, "vcm"), vout_min, vout_max,
+            result = read_dc(run_folder, log, corner_param(corner, "vcm"), vout_min, vout_max,
                              gain_min_db)
             rows += [("ota.gain_db", corner.name, result.gain_db),
                      ("ota.swing_low_v", corner.name, result.swing_low_v),
