@@ -86,21 +86,25 @@ The limits files in `signoff/` are copies of the locked specification and are ne
 
 ## 5 CI time
 
-CI must end within 60 minutes on two cores, so every ngspice run has one thread and the OTA
-benches run two at a time on two cores. The table below gives the steps, as printed by `bash
-.ci/run` on a clean clone with an empty HOME, held to two cores by `taskset -c 0,1` (12 min
-31 s in all, 25 December 2026, the OTA issue). The membrane benches of the plan are not
-built yet, and their short forms of both chips must fit in what is left.
+CI must end within 60 minutes on two cores, so every ngspice run has one thread and the benches
+run two at a time on two cores. The table below gives the steps, as printed by `bash .ci/run`
+on a clean clone of commit 1f98bb4 with an empty HOME, held to two cores by `taskset -c 0,1`
+(17 min 52 s in all). The membrane benches are not built yet, and their short forms of both
+chips must fit in what is left.
 
 | step | wall time, s |
 |---|---|
-| gm/ID tables and `make test` (391 tests) | 95 |
-| membrane_250k: array, both sizing passes, layouts, extractions, OTA benches, compare | 289 |
-| membrane: the same | 327 |
-| matching study | 11 |
-| `signoff run` of membrane_250k | 8 |
-| package install and `signoff run` of membrane, faults included | 21 |
-| total | 751 |
+| gm/ID tables and `make test` (533 tests) | 102 |
+| delay-element study, five corners and crossings | 143 |
+| membrane_250k: array, both sizing passes, layouts, extractions, OTA and clock benches, compare | 384 |
+| membrane: the same, and the reset test of the clock generator | 413 |
+| matching study | 8 |
+| `signoff run` of membrane_250k | 6 |
+| package install and `signoff run` of membrane, faults included | 16 |
+| total | 1,072 |
+
+The clock generator's gap bench takes 8 s to 11 s a corner at 1 MHz and 18 s to 27 s at
+250 kHz, whose periods are four times as long at the same 2 ns maximum step.
 
 Of each chip's time, the extracted DC bench is most: in the kit's hsa mode ngspice falls back to
 gmin stepping at every point of the sweep, 146 s to 166 s a corner on one thread for the first
