@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import netlist, ngspice, ota_bench, spec
-from .ota_bench import (BenchError, corner_param, expected_rows, read_table, strip_subckt,
-                        timed)
+from .ota_bench import (BenchError, corner_param, expected_rows, limits_path, read_table,
+                        select_corners, strip_subckt, timed)
 
 ROOT     = Path(__file__).resolve().parents[1]
 BENCHES  = ROOT / "benches"
@@ -321,23 +321,6 @@ def stage(folder, corner, name, deck, noc, data):
     shutil.copyfile(noc, folder / DUT_FILE)
     shutil.copyfile(BENCHES / f"{name}.control", folder / f"{name}.control")
     return deck, folder, f"{name}.spice"
-
-
-def select_corners(limits, wanted=None):
-    """The corners of a limits file, or those named in a comma-separated list."""
-    corners = ngspice.corners_of(limits)
-    if not wanted:
-        return corners
-    names = wanted.split(",")
-    unknown = [name for name in names if name not in {corner.name for corner in corners}]
-    if unknown:
-        raise BenchError(f"{limits}: no corner {unknown[0]}")
-    return [corner for corner in corners if corner.name in names]
-
-
-def limits_path(loaded):
-    limits = Path(loaded["design.limits"])
-    return limits if limits.is_absolute() else ROOT / limits
 
 
 # ----------------------------------------------------------------------

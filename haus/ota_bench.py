@@ -378,6 +378,23 @@ def corner_param(corner, name):
     return float(values[name])
 
 
+def select_corners(limits, wanted=None):
+    """The corners of a limits file, or those named in a comma-separated list."""
+    corners = ngspice.corners_of(limits)
+    if not wanted:
+        return corners
+    names = wanted.split(",")
+    unknown = [name for name in names if name not in {corner.name for corner in corners}]
+    if unknown:
+        raise BenchError(f"{limits}: no corner {unknown[0]}")
+    return [corner for corner in corners if corner.name in names]
+
+
+def limits_path(loaded):
+    limits = Path(loaded["design.limits"])
+    return limits if limits.is_absolute() else ROOT / limits
+
+
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
@@ -477,16 +494,7 @@ def main(argv=None):
         loaded = spec.load(args.spec)
         chip = ROOT / "build" / loaded.name
         out = Path(args.out)
-        limits = Path(loaded["design.limits"])
-        if not limits.is_absolute():
-            limits = ROOT / limits
-        corners = ngspice.corners_of(limits)
-        if args.corners:
-            wanted = args.corners.split(",")
-            unknown = [name for name in wanted if name not in {c.name for c in corners}]
-            if unknown:
-                raise BenchError(f"{limits}: no corner {unknown[0]}")
-            corners = [corner for corner in corners if corner.name in wanted]
+        corners = select_corners(limits_path(loaded), args.corners)
 
         ota_netlist = Path(args.ota) if args.ota else netlist.netlist(XSCHEM / "ota.sch", out,
                                                                       subckt=True)
