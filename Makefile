@@ -20,8 +20,8 @@ DELAYS    = build/delay_element/delays.csv
 .SECONDARY:
 
 .PHONY: all install tables emit first size netlists array ota clock layout check-layout \
-        extract predictions ota-benches clock-benches noc-reset compare review-probes signoff \
-        test clean
+        extract predictions ota-benches clock-benches noc-reset compare metal5-coupling signoff \
+        pending test clean
 
 all: install compare signoff
 
@@ -206,8 +206,8 @@ compare: ota-benches clock-benches predictions
 include studies/matching/matching.mk
 include studies/delay_element/delay_element.mk
 
-review-probes: array
-	PYTHONPATH=. $(PYTHON) studies/review/metal5_probe.py $(ARRAY)
+metal5-coupling: array
+	PYTHONPATH=. $(PYTHON) studies/metal5_coupling/metal5_coupling.py $(ARRAY)
 
 # ----------------------------------------------------------------------
 # Sign-off and tests
@@ -215,6 +215,14 @@ review-probes: array
 
 signoff: layout netlists check-layout
 	signoff run signoff/$(CHIP).toml
+
+# open rows; an empty list prints so, a missing one fails
+PENDING ?= signoff/pending
+
+pending:
+	@test -f $(PENDING) -a -r $(PENDING) || { echo "pending: no list at $(PENDING)" >&2; exit 1; }
+	@grep -vE '^\s*(#|$$)' $(PENDING); test $$? -le 1
+	@grep -qvE '^\s*(#|$$)' $(PENDING) || echo "pending: no open rows"
 
 test: install tables
 	$(PYTHON) -m pytest -q

@@ -25,8 +25,8 @@ not built yet names the part of the project that will build it.
      - S3, S4 and S6 are at least 0.84 um wide in both devices. The spec file holds this width
        (``capacitor.switch_width``) and refuses a smaller one by name.
      - ``tests/test_spec.py::test_bad_key_is_named`` for the spec file. The sizing test with a
-       dummy below the minimum and the injection bench are not built yet (switch sizing, in the
-       OTA sizing step).
+       dummy below the minimum and the injection bench are not built yet; they come with the
+       switches cell.
    * - 2
      - A minimum transmission gate at vcm reaches 1,593 kOhm at ss, -40 C, 1.71 V, so C1 keeps
        2.7 % of its charge and the weight depends on the step order.
@@ -119,9 +119,9 @@ not built yet names the part of the project that will build it.
 2 Cases of the second review
 ============================
 
-The cases below were raised by reading the plan. Each was checked by the shortest run that
-could show it, or by reasoning where the part is not built yet, and each open one stands in
-``signoff/pending``.
+The cases below were raised by reading the architecture. Each was checked by the shortest run
+that could show it, or by reasoning where the part is not built yet, and each open one stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ could show it, or by reasoning where the part is not built yet, and each open on
      - No row or bench measures the leak, so a dead leak or a wrong leak rate passes every
        binding row.
      - not built yet
-     - The case holds for the plan. Every stray on node l adds to CL, and the extraction of the
+     - The case holds for the architecture. Every stray on node l adds to CL, and the extraction of the
        array alone already shows 2.3 fF from l to vss (5 % of the 40.5 fF unit). The leak bench
        must start vout above and below vcm with vin at vcm, and compare the decay per cycle
        on the extracted netlist with haus's L (strays of node l included) at every corner and
@@ -143,7 +143,7 @@ could show it, or by reasoning where the part is not built yet, and each open on
    * - 2
      - The LEF lets the chip's router run metal5 over the summing node.
      - not built yet
-     - The case holds. ``make review-probes`` (``studies/review/metal5_probe.py``) extracts a 1.6 um
+     - The case holds. ``make metal5-coupling`` (``studies/metal5_coupling/metal5_coupling.py``) extracts a 1.6 um
        metal5 wire across the middle row of the array: 2.2 fF to vg and 1.2 fF to b, so one 1.8 V edge moves vout
        by about 12 mV. A metal5 shield on vss over the whole array would add 5.5 fF to node l
        (13 % more leak) and 21.6 fF to vg, so the membrane's LEF must instead carry a metal5
@@ -152,7 +152,7 @@ could show it, or by reasoning where the part is not built yet, and each open on
      - A reset pulse that falls between two phase-1 starts is never sampled, so the membrane is
        not reset.
      - partly built
-     - The case holds for the plan as written. nonoverlap_clock catches rst in a set latch that
+     - The case holds for the architecture as written. nonoverlap_clock catches rst in a set latch that
        is cleared only after the sampled reset has held for a whole cycle. ``make noc-reset``
        applies a pulse of 0.6 us between two sampling edges to the cell's schematic and finds it
        caught at the next rising clk and held for 2.000 us. The reset bench on the membrane,
@@ -160,7 +160,7 @@ could show it, or by reasoning where the part is not built yet, and each open on
    * - 4
      - The CI budget has no room for the second chip's binding rows.
      - not built yet
-     - The case holds for the plan's time table. The second chip is now built and signed off
+     - The case holds for the architecture's CI time table. The second chip is now built and signed off
        in CI as far as the first: ``specs/membrane_250k.toml`` gives its array (5.0 um units set
        by noise, C1 of 2 units), and ``signoff run signoff/membrane_250k.toml`` passes its drc,
        lvs and pex. Its benches do not exist yet, so the CI table in the README must count both

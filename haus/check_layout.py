@@ -16,11 +16,14 @@ TOLERANCE  = 0.01                  # um, on unit sides and on centres
 GDS_HEADER = b"\x00\x06\x00\x02"   # HEADER record, the first of a stream file
 
 
+class LayoutError(Exception):
+    pass
+
+
 def check(gds, spec):
     """Problems found in the array's GDS, an empty list when it is clean."""
-    layout, problems = _read(Path(gds))
-    if problems:
-        return problems
+    layout = _read(Path(gds))
+    problems = []
     top = layout.top_cells()
     if len(top) != 1:
         return [f"{gds}: {len(top)} top cells, expected exactly one"]
@@ -44,16 +47,16 @@ def check(gds, spec):
 
 def _read(path):
     if not path.is_file():
-        return None, [f"{path}: no such file"]
+        raise LayoutError(f"{path}: no such file")
     layout = db.Layout()
     try:
         with path.open("rb") as stream:
             if stream.read(4) != GDS_HEADER:
-                return None, [f"{path}: not a GDS stream file"]
+                raise LayoutError(f"{path}: not a GDS stream file")
         layout.read(str(path))
     except (OSError, RuntimeError) as error:
-        return None, [f"{path}: cannot be read ({error})"]
-    return layout, []
+        raise LayoutError(f"{path}: cannot be read ({error})") from error
+    return layout
 
 
 # ----------------------------------------------------------------------

@@ -6,13 +6,18 @@ import argparse
 import json
 import os
 import sys
+import traceback
+from pathlib import Path
 
-from . import emit, kit, matching, spec
+from . import cap_array, emit, kit, matching, spec
 
 
 def _check(args):
     loaded = spec.load(args.spec)
-    print(f"{loaded.path}: {len(loaded.values)} keys, all within range")
+    unit, placement, drawing = emit.plan(loaded)
+    print(f"{loaded.path}: {len(loaded.values)} keys, all within range; cap_array of "
+          f"{placement.rows} x {placement.cols} places, {cap_array.area(drawing):,.0f} um2 "
+          f"within the {loaded['budget.area']:,.0f} um2 budget")
     return 0
 
 
@@ -33,7 +38,11 @@ def _emit(args):
 def _check_layout(args):
     from . import check_layout
     loaded = spec.load(args.spec)
-    problems = check_layout.check(args.gds, loaded)
+    try:
+        problems = check_layout.check(args.gds, loaded)
+    except check_layout.LayoutError as error:
+        print(f"check-layout: REFUSED {error}", file=sys.stderr)
+        return 2
     for problem in problems:
         print(f"check-layout: {problem}")
     if problems:
@@ -58,7 +67,6 @@ def _tables(args):
 
 
 def _size(args):
-    from pathlib import Path
     from . import netlist, ngspice, ota_bench, size, strays
 
     loaded = spec.load(args.spec)
@@ -138,7 +146,29 @@ DELEGATED = {
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
+    """Exit status 0 for a pass, 1 for a check's finding, 2 for a refused input or any error."""
+    try:
+        return _dispatch(sys.argv[1:] if argv is None else list(argv))
+    except _refusals() as error:
+        print(f"haus: {error}", file=sys.stderr)
+    except OSError as error:
+        print(f"haus: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
+    except Exception as error:
+        # a fault of haus itself: one line with its place, so that no traceback reaches a caller
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        print(f"haus: internal error, {type(error).__name__} at {Path(frame.filename).name}:"
+              f"{frame.lineno}: {error}", file=sys.stderr)
+    return 2
+
+
+def _refusals():
+    from . import gmid, netlist, ngspice, ota, ota_bench, size, strays
+    return (spec.SpecError, kit.KitError, matching.SizingError, ota.SizingError,
+            size.StepError, gmid.TableError, netlist.NetlistError, ngspice.SimulationError,
+            ota_bench.BenchError, strays.StrayError)
+
+
+def _dispatch(argv):
     if argv and argv[0] in DELEGATED:
         import importlib
         return importlib.import_module(f"haus.{DELEGATED[argv[0]][0]}").main(argv[1:])
@@ -207,11 +237,4 @@ def main(argv=None):
         commands.add_parser(name, help=text, add_help=False)
 
     args = parser.parse_args(argv)
-    from . import gmid, netlist, ngspice, ota, ota_bench, size, strays
-    try:
-        return args.run(args)
-    except (spec.SpecError, kit.KitError, matching.SizingError, ota.SizingError,
-            size.StepError, gmid.TableError, netlist.NetlistError, ngspice.SimulationError,
-            ota_bench.BenchError, strays.StrayError) as error:
-        print(f"haus: {error}", file=sys.stderr)
-        return 2
+    return args.run(args)

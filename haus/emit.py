@@ -22,11 +22,23 @@ def unit_report(spec, unit):
     }
 
 
-def cap_array_views(spec, out):
-    """Everything is computed first, so a failure writes nothing."""
+def plan(spec):
+    """Unit, placement and drawing of the array, refused over the area budget."""
     unit = matching.size_unit(spec)
     placement = cap_array.place(unit.counts, unit.width, unit.length)
     drawing = cap_array.draw(placement)
+    taken = cap_array.area(drawing)
+    if taken > spec["budget.area"]:
+        raise matching.SizingError(
+            f"{spec.path}: budget.area: the cap_array alone takes {taken:,.0f} um2 ({placement.rows} x "
+            f"{placement.cols} places of {unit.width:g} x {unit.length:g} um units set by "
+            f"{unit.set_by}), over the {spec['budget.area']:,.0f} um2 of the budget")
+    return unit, placement, drawing
+
+
+def cap_array_views(spec, out):
+    """Everything is computed first, so a failure writes nothing."""
+    unit, placement, drawing = plan(spec)
     out = Path(out)
     name = spec.path.as_posix()
     files = {

@@ -51,7 +51,8 @@ def unit_counts(weight, leak, most=64):
         cl = leak * c
         if abs(c1 - round(c1)) < 1e-9 and abs(cl - round(cl)) < 1e-9 and round(c1) >= 1:
             return Counts(c, round(c1), round(cl))
-    raise SizingError(f"weight {weight:g} and leak {leak:g} need more than {most} units of C "
+    raise SizingError(f"design.weight {weight:g} and design.leak {leak:g} need more than {most} "
+                      f"units of C "
                       f"(nearest fractions {Fraction(weight).limit_denominator(most)} and "
                       f"{Fraction(leak).limit_denominator(most)})")
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -105,7 +106,11 @@ def _convert(key, value):
         return value
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SpecError(f"{key}: expected a number, got {value!r}")
-    value = float(value)
+    try:
+        value = float(value)
+    except OverflowError:
+        raise SpecError(f"{key}: {len(str(abs(value)))}-digit integer is outside "
+                        f"{least:g} to {greatest:g}") from None
     if not math.isfinite(value):
         raise SpecError(f"{key}: {value} is not a finite number")
     if value < least or value > greatest:
@@ -113,14 +118,45 @@ def _convert(key, value):
     return value
 
 
+def _decode_error(path, text, error):
+    """The TOML parser's message, with the key of the line that it points at."""
+    message = str(error)
+    found = re.search(r"\(at line (\d+), column \d+\)", message)
+    if not found:
+        return f"{path}: not a TOML file ({message})"
+    number = int(found.group(1))
+    reason = message[:found.start()].strip()
+    table = ""
+    key = None
+    for index, line in enumerate(text.splitlines()[:number], start=1):
+        header = re.match(r"\s*\[\s*([A-Za-z0-9_.\s]+?)\s*\]", line)
+        if header and index < number:
+            table = header.group(1).replace(" ", "") + "."
+        elif index == number:
+            assigned = re.match(r"\s*([A-Za-z0-9_.-]+)\s*=", line)
+            key = table + assigned.group(1) if assigned else None
+    if key and reason == "Cannot overwrite a value":
+        return f"{path}: {key} is given twice (line {number})"
+    where = f"line {number}, key {key}" if key else f"line {number}"
+    return f"{path}: not a TOML file at {where} ({reason})"
+
+
 def load(path):
     path = Path(path)
-    if not path.is_file():
+    if path.is_dir():
+        raise SpecError(f"{path}: is a folder, not a spec file")
+    if not path.exists():
         raise SpecError(f"{path}: no such spec file")
     try:
-        raw = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        text = path.read_bytes().decode()
+    except UnicodeDecodeError as error:
         raise SpecError(f"{path}: not a TOML file ({error})") from error
+    except OSError as error:
+        raise SpecError(f"{path}: cannot be read ({error.strerror})") from error
+    try:
+        raw = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(_decode_error(path, text, error)) from error
 
     flat = _flatten(raw)
     unknown = sorted(set(flat) - set(SCHEMA))
@@ -130,10 +166,19 @@ def load(path):
     if missing:
         raise SpecError(f"{path}: missing key {missing[0]}")
 
-    values = {key: _convert(key, flat[key]) for key in SCHEMA}
+    try:
+        values = {key: _convert(key, flat[key]) for key in SCHEMA}
+    except SpecError as error:
+        raise SpecError(f"{path}: {error}") from None
     for lower, upper, strict in ORDER:
         if values[lower] > values[upper] or (strict and values[lower] == values[upper]):
             relation = "below" if strict else "at most"
             raise SpecError(f"{path}: {lower} = {values[lower]:g} must be {relation} "
                             f"{upper} = {values[upper]:g}")
+
+    # the array always holds CL; leak_en switches the leak off
+    if values["design.leak"] == 0:
+        raise SpecError(f"{path}: design.leak = 0 leaves the array's ports l and vcm with "
+                        f"nothing on them; give the leak ratio, and hold leak_en low to run "
+                        f"without it")
     return Spec(path, values)

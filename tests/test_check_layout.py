@@ -116,15 +116,19 @@ def test_planted_fault(tmp_path, membrane, fault, message):
 # ----------------------------------------------------------------------
 
 def test_missing_gds(tmp_path, membrane):
-    problems = check_layout.check(tmp_path / "absent.gds", membrane)
-    assert problems and "no such file" in problems[0]
+    with pytest.raises(check_layout.LayoutError, match="no such file"):
+        check_layout.check(tmp_path / "absent.gds", membrane)
+    result = check_cli(ROOT, tmp_path / "absent.gds")
+    assert result.returncode == 2
+    assert "REFUSED" in result.stderr and "Traceback" not in result.stderr
 
 
 @pytest.mark.parametrize("header", [b"", check_layout.GDS_HEADER])
 def test_random_bytes(tmp_path, membrane, header):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(header + random.Random(7).randbytes(8192))
-    assert check_layout.check(garbled, membrane)
+    with pytest.raises(check_layout.LayoutError):
+        check_layout.check(garbled, membrane)
 
 
 @pytest.mark.slow
@@ -132,12 +136,12 @@ def test_truncated_gds(clean, tmp_path, membrane):
     data = (clean / GDS).read_bytes()
     truncated = tmp_path / "truncated.gds"
     truncated.write_bytes(data[: len(data) // 2])
-    problems = check_layout.check(truncated, membrane)
-    assert problems and "cannot be read" in problems[0]
+    with pytest.raises(check_layout.LayoutError, match="cannot be read"):
+        check_layout.check(truncated, membrane)
 
     result = check_cli(clean, truncated)
-    assert result.returncode == 1
-    assert "check-layout: FAIL" in result.stdout
+    assert result.returncode == 2
+    assert "check-layout: REFUSED" in result.stderr
 
 
 @pytest.mark.slow

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# metal5_probe.py  Coupling of a metal5 wire and shield to the array
+# metal5_coupling.py  Coupling of a metal5 wire and shield to the array
 # ----------------------------------------------------------------------
 
 import json
@@ -12,7 +12,6 @@ from pathlib import Path
 
 from haus import kit
 
-ARRAY = Path(sys.argv[1] if len(sys.argv) > 1 else "build/membrane/cap_array")
 SCALE = {"f": 1.0, "p": 1000.0}
 NETS = ["vg", "b", "l", "vout", "a", "vcm", "vss"]
 
@@ -33,7 +32,7 @@ def extract(folder, name, box):
                          cwd=folder, capture_output=True, text=True, timeout=300)
     netlist = folder / f"{name}.spice"
     if run.returncode or not netlist.is_file():
-        sys.exit(f"metal5_probe: extraction of {name} failed")
+        sys.exit(f"metal5_coupling: extraction of {name} failed")
     coupling = {}
     for line in netlist.read_text().splitlines():
         fields = line.split()
@@ -41,25 +40,30 @@ def extract(folder, name, box):
             other = fields[2] if fields[1] == name else fields[1]
             value = re.fullmatch(r"([0-9.eE+-]+)([fp])", fields[3])
             if not value:
-                sys.exit(f"metal5_probe: unparsed line {line!r}")
+                sys.exit(f"metal5_coupling: unparsed line {line!r}")
             coupling[other] = float(value.group(1)) * SCALE[value.group(2)]
     return coupling
 
 
-placement = json.loads((ARRAY / "cap_array.json").read_text())
-x0, y0, x1, y1 = placement["ring"]
-rows = sorted({place["y"] for place in placement["places"]})
-middle = rows[len(rows) // 2]
+def main(array):
+    placement = json.loads((array / "cap_array.json").read_text())
+    x0, y0, x1, y1 = placement["ring"]
+    rows = sorted({place["y"] for place in placement["places"]})
+    middle = rows[len(rows) // 2]
 
-with tempfile.TemporaryDirectory() as folder:
-    folder = Path(folder)
-    for mag in ARRAY.glob("*.mag"):
-        shutil.copy(mag, folder)
-    wire = extract(folder, "wire", (x0, middle - 0.8, x1, middle + 0.8))
-    for mag in ARRAY.glob("*.mag"):
-        shutil.copy(mag, folder)
-    shield = extract(folder, "shield", (x0, y0, x1, y1))
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        for mag in array.glob("*.mag"):
+            shutil.copy(mag, folder)
+        wire = extract(folder, "wire", (x0, middle - 0.8, x1, middle + 0.8))
+        for mag in array.glob("*.mag"):
+            shutil.copy(mag, folder)
+        shield = extract(folder, "shield", (x0, y0, x1, y1))
 
-print(f"{'net':6s} {'wire fF':>9s} {'shield fF':>10s}")
-for net in NETS:
-    print(f"{net:6s} {wire.get(net, 0.0):9.2f} {shield.get(net, 0.0):10.2f}")
+    print(f"{'net':6s} {'wire fF':>9s} {'shield fF':>10s}")
+    for net in NETS:
+        print(f"{net:6s} {wire.get(net, 0.0):9.2f} {shield.get(net, 0.0):10.2f}")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/membrane/cap_array"))

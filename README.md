@@ -33,22 +33,27 @@ The project needs the tools below on the PATH, with the sky130A kit under `$PDK_
 | tool | use |
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults and the locked limits |
-| magic | layouts from Tcl, with the kit's device generators |
+| magic | layouts from Tcl, with the kit's device generators, and extraction in signoff |
+| netgen | LVS in signoff |
 | ngspice | gm/ID tables, the OTA and clock benches, the closing run of the sizing, the matching and delay-element studies |
 | xschem | netlists of the OTA and clock schematics and of their testbenches (it wants a `~/.xschem` folder) |
 | python3 with klayout | the haus package and `haus check-layout` |
 
 ## 3 Commands
 
-The `haus` command reads the spec file and refuses a missing, misspelt or out-of-range key by
-name before it writes anything.
+The `haus` command reads the spec file and refuses a missing, misspelt, repeated or
+out-of-range key by name before it writes anything. `haus check` refuses whatever `haus emit`
+would refuse for the same file: a weight or leak that needs more than 64 units of C, a leak of
+0 (the array always holds CL, and `leak_en` switches the leak off), and an array larger than
+`budget.area`. Every command exits with status 0 on a pass, 1 on a finding of a check, and 2 on
+a refused input or any other error, which is reported on one line without a traceback.
 
 | command | result |
 |---|---|
-| `haus check SPEC` | loads and checks the spec file |
+| `haus check SPEC` | loads and checks the spec file, and sizes and places the array without writing it |
 | `haus unit SPEC` | the unit capacitor, the area that each rule asks for and the one that set it |
 | `haus emit SPEC --out DIR` | the array's Magic Tcl, SPICE netlist and placement |
-| `haus check-layout GDS --spec SPEC` | fails when a dummy of the ring or the guard ring is missing or open |
+| `haus check-layout GDS --spec SPEC` | fails (status 1) when a dummy of the ring or the guard ring is missing or open, and refuses (status 2) a file that is not a readable GDS |
 | `haus tables --out DIR` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing of the lock |
 | `haus size SPEC --first --out DIR` | the OTA sized from the tables alone |
 | `haus size SPEC --ota-netlist X --array Y --delays D --out DIR` | the sizing closed by one loop-bench run at ss on the netlists X and Y, their wiring counted; writes `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv`, with the clock gap predicted from the delay table D |
@@ -64,7 +69,7 @@ The make targets run the steps one by one, for the chip that `CHIP` names (`memb
 default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check-layout`,
 `first` (first sizing, drawn and extracted), `size`, `netlists`, `ota`, `clock`, `layout`,
 `extract`, `predictions`, `ota-benches`, `clock-benches`, `noc-reset`, `compare`, `matching`,
-`review-probes` and `signoff`.
+`metal5-coupling`, `signoff` and `pending` (the open rows of signoff/pending).
 
 ## 4 Layout of the repository
 
@@ -76,7 +81,7 @@ default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check
 | xschem/ | schematics and symbols of the OTA and the clock generator (its gates are the `noc_*` cells), the array's symbol, and the testbenches |
 | mag/ | Magic Tcl layouts of the OTA (parametric) and the clock generator, and `rows.tcl`, the device rows and channel routing that both use |
 | benches/ | ngspice control scripts of the testbenches |
-| studies/ | decks of the studies |
+| studies/ | decks and scripts of the studies: delay element, matching, OTA phase margin and metal5 coupling over the array |
 | tests/ | pytest, with `cases/` (own inputs), `fixtures/` and `faults/` (planted bugs) |
 | doc/ | design review, the OTA's and the clock generator's design reports, and study reports |
 | build/ | everything made, never committed |
