@@ -205,6 +205,7 @@ compare: ota-benches clock-benches predictions
 
 include studies/matching/matching.mk
 include studies/delay_element/delay_element.mk
+include studies/array/array.mk
 
 metal5-coupling: array
 	PYTHONPATH=. $(PYTHON) studies/metal5_coupling/metal5_coupling.py $(ARRAY)

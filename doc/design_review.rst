@@ -143,11 +143,13 @@ in ``signoff/pending``.
    * - 2
      - The LEF lets the chip's router run metal5 over the summing node.
      - not built yet
-     - The case holds. ``make metal5-coupling`` (``studies/metal5_coupling/metal5_coupling.py``) extracts a 1.6 um
-       metal5 wire across the middle row of the array: 2.2 fF to vg and 1.2 fF to b, so one 1.8 V edge moves vout
-       by about 12 mV. A metal5 shield on vss over the whole array would add 5.5 fF to node l
-       (13 % more leak) and 21.6 fF to vg, so the membrane's LEF must instead carry a metal5
-       obstruction over the array, vg and node b. Pending row ``haus:view:lef_metal5``.
+     - The case holds. ``make metal5-coupling`` (``studies/metal5_coupling/metal5_coupling.py``)
+       extracted a 1.6 um metal5 wire across the middle row of the array first signed off: 2.2 fF
+       to vg and 1.2 fF to b, so one 1.8 V edge moves vout by about 12 mV. A metal5 shield on
+       vss over the whole array would add 5.5 fF to node l (13 % more leak) and 21.6 fF to vg.
+       The redrawn array leads vg, b and l out on metal5 lanes of its own (doc/cap_array.rst),
+       so the probe now refuses to run, and the membrane's LEF must carry the whole array as
+       a metal5 obstruction. Pending row ``haus:view:lef_metal5``.
    * - 3
      - A reset pulse that falls between two phase-1 starts is never sampled, so the membrane is
        not reset.
@@ -166,3 +168,67 @@ in ``signoff/pending``.
        lvs and pex. Its benches do not exist yet, so the CI table in the README must count both
        chips' bench short forms, which must shrink until both fit in 60 minutes on two cores.
        Pending row ``haus:ci:second_chip``.
+
+3 Cases of the array review
+===========================
+
+The array first signed off was placed in an integrator with ideal switches and OTA, and 20
+random layout mutations were run against ``haus check-layout`` and ``signoff run``. The cases
+below came out of that review. The array was redrawn for them (doc/cap_array.rst), and each
+row names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 50
+
+   * - No.
+     - Case
+     - State
+     - Fix and coverage
+   * - 1
+     - The wiring moves the weight by -0.17 % at tt: b couples 0.49 fF to vout, across C in
+       phase 2.
+     - built
+     - Top-plate nets run above the array on metal5 lanes over dummy columns, bottom-plate nets
+       below it on metal2, the column flips keep every top plate off the plates and strips of
+       nets that it must not face, and every unit carries the same metal over its own plate.
+       ``make CHIP=NAME array-predict`` gates the weight at 500 ppm on both chips in CI and
+       ``make CHIP=NAME array-study`` checks the model against ngspice. The shift is -389 ppm
+       (nominal), -337 ppm (high) and -452 ppm (low caps) on the first chip, and -333, -291 and
+       -385 ppm on the second, with b to vout at 0.047 fF (doc/array_study.rst, section 5).
+   * - 2
+     - The wiring moves the leak decay by +25 % of L: l couples 9.9 fF to vg, 2.3 fF to vss
+       and 2.2 fF to vcm.
+     - partly built
+     - Node l has its own lane and no track beside vg, and couples 0.85 fF to vg and 1.63 fF
+       to vss. The decay moves by +3.83 %, +3.34 % and +4.43 % of L on the second chip, which
+       CI gates at 5 %, and by +5.39 %, +4.68 % and +6.26 % on the first, whose l lane crosses
+       the ring dummy below CL for about 3 % of L (doc/cap_array.rst, section 4). Pending row
+       ``haus:array:leak_wiring``.
+   * - 3
+     - C1 swapped with a C unit, 15.6 um off the centroid of C, passes the layout check, LVS
+       and extraction.
+     - built
+     - ``haus check-layout`` traces each unit's plates to the port labels and compares its kind
+       with the placement. The fault ``c1_off_centroid`` of ``signoff/membrane.toml`` is caught
+       with ``c1 expected at row 2, col 3, found c``
+       (``tests/test_check_layout.py::test_planted_fault``).
+   * - 4
+     - CL moved into the dummy ring passes the layout check, LVS and extraction.
+     - built
+     - The same check of kinds at their places catches it
+       (``tests/test_check_layout.py::test_kind_at_place``, case ``cl_in_ring``).
+   * - 5
+     - The guard ring's tie to vss cut leaves the substrate under the array floating, and
+       extraction ties the floating node to ground.
+     - built
+     - ``haus check-layout`` traces the ring to the vss port. The fault ``guard_ring_untied`` is
+       caught with ``guard ring not tied to the vss port``
+       (``tests/test_check_layout.py::test_planted_fault``).
+   * - 6
+     - capm fills 18 % of the array (0.385 fF/um2), because every channel carries every net.
+     - built
+     - The pitches are set by capm.11 alone. The first chip's array takes 2,056 um2 (0.69 fF
+       per um2, capm 32 %) against the estimate of 2,300 um2, and the second chip's 2,604 um2
+       (0.71 fF per um2) (``tests/test_cap_array.py``, doc/cap_array.rst, section 3).
+

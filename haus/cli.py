@@ -142,6 +142,7 @@ DELEGATED = {
     "clock-bench": ("clock_bench", "non-overlap gaps of the clock generator"),
     "noc-reset": ("reset_check", "reset and leak gating of the clock generator"),
     "compare":   ("compare", "predictions against measured figures"),
+    "array-predict": ("array_model", "weight and leak decay of the wired array"),
 }
 
 
@@ -163,7 +164,8 @@ def main(argv=None):
 
 def _refusals():
     from . import gmid, netlist, ngspice, ota, ota_bench, size, strays
-    return (spec.SpecError, kit.KitError, matching.SizingError, ota.SizingError,
+    return (spec.SpecError, kit.KitError, matching.SizingError, cap_array.RoutingError,
+            ota.SizingError,
             size.StepError, gmid.TableError, netlist.NetlistError, ngspice.SimulationError,
             ota_bench.BenchError, strays.StrayError)
 

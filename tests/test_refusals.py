@@ -2,29 +2,16 @@
 # test_refusals.py  Bad inputs refused on one line, exit status 2
 # ----------------------------------------------------------------------
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from command import haus, refused
 from haus import cap_array, cli, emit, spec
 
 ROOT  = Path(__file__).resolve().parents[1]
 SPEC  = ROOT / "specs" / "membrane.toml"
 CASES = ROOT / "tests" / "cases" / "spec"
-
-
-def haus(*args):
-    return subprocess.run([sys.executable, "-m", "haus", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
-
-
-def refused(result, named):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert "Traceback" not in result.stderr
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1 and named in lines[0], result.stderr
 
 
 # ----------------------------------------------------------------------
@@ -35,8 +22,8 @@ REFUSED = [
     ("area_overflow", "budget.area: 401-digit integer"),
     ("weight_1_67",   "design.weight 0.0149254 and design.leak 0.125 need more than 64"),
     ("weight_1e-3",   "design.weight 0.001 and design.leak 0.125 need more than 64"),
-    ("noise_1e-7",    "budget.area: the cap_array alone takes 609,404,809 um2"),
-    ("area_1000",     "budget.area: the cap_array alone takes 3,678 um2"),
+    ("noise_1e-7",    "units set by noise), over the 20,000 um2 of the budget"),
+    ("area_1000",     "units set by matching), over the 1,000 um2 of the budget"),
     ("weight_twice",  "design.weight is given twice (line 11)"),
     ("leak_0",        "design.leak = 0 leaves the array's ports l and vcm"),
 ]
@@ -86,10 +73,24 @@ def test_budget_just_met_and_just_missed(tmp_path):
     refused(haus("check", budget_of(tmp_path, taken * (1 - 1e-6))), "budget.area")
 
 
-def test_leak_just_above_zero_is_sized(tmp_path):
+def spec_with(tmp_path, old, new):
     path = tmp_path / "membrane.toml"
-    path.write_text(SPEC.read_text().replace("leak    = 0.125", "leak    = 0.015625", 1))
-    assert haus("check", path).returncode == 0
+    path.write_text(SPEC.read_text().replace(old, new, 1))
+    return path
+
+
+def test_leak_of_one_sixteenth_is_drawn(tmp_path):
+    assert haus("check", spec_with(tmp_path, "leak    = 0.125", "leak    = 0.0625")).returncode == 0
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("leak    = 0.125", "leak    = 0.015625",
+     "no grid leads every unit of 64 C, 8 C1 and 1 CL out of the array"),
+    ("weight  = 0.125", "weight  = 0.1875",
+     "no grid leads every unit of 16 C, 3 C1 and 2 CL out of the array"),
+])
+def test_array_that_cannot_be_led_out_is_refused(tmp_path, old, new, named):
+    refused(haus("check", spec_with(tmp_path, old, new)), named)
 
 
 # ----------------------------------------------------------------------

@@ -46,6 +46,10 @@ def extract(folder, name, box):
 
 
 def main(array):
+    # a probe over an array that already draws metal5 would join its lanes
+    if any("<< metal5 >>" in mag.read_text() for mag in array.glob("*.mag")):
+        sys.exit(f"metal5_coupling: {array} already draws metal5, so a probe wire would "
+                 f"join its lanes; the probe applies to an array without metal5")
     placement = json.loads((array / "cap_array.json").read_text())
     x0, y0, x1, y1 = placement["ring"]
     rows = sorted({place["y"] for place in placement["places"]})

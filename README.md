@@ -7,8 +7,9 @@ the membrane integrator of an SC neuron. This release builds three cells of the 
 capacitor array (`cap_array`), the folded-cascode OTA (`ota`), sized from gm/ID tables of the
 kit, and the non-overlapping clock generator (`nonoverlap_clock`), whose delay element was
 chosen by a study. The OTA and the clock generator are checked against haus's predictions on
-the schematic and on the extracted netlist. The other cells stand in `signoff/pending` with
-their reasons.
+the schematic and on the extracted netlist, and the array's weight and leak with its extracted
+wiring against haus's charge model (doc/cap_array.rst, doc/array_study.rst). The other cells
+stand in `signoff/pending` with their reasons.
 
 ## 1 Use
 
@@ -53,7 +54,7 @@ a refused input or any other error, which is reported on one line without a trac
 | `haus check SPEC` | loads and checks the spec file, and sizes and places the array without writing it |
 | `haus unit SPEC` | the unit capacitor, the area that each rule asks for and the one that set it |
 | `haus emit SPEC --out DIR` | the array's Magic Tcl, SPICE netlist and placement |
-| `haus check-layout GDS --spec SPEC` | fails (status 1) when a dummy of the ring or the guard ring is missing or open, and refuses (status 2) a file that is not a readable GDS |
+| `haus check-layout GDS --spec SPEC` | fails (status 1) when a unit is off the drawn grid, a dummy of the ring is missing, a unit's plates are not the nets of the kind that the placement puts there (C1 at the centroid of C, CL where the generator put it), a port label is missing, or the guard ring is open or not tied to the vss port; refuses (status 2) a file that is not a readable GDS |
 | `haus tables --out DIR` | gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing of the lock |
 | `haus size SPEC --first --out DIR` | the OTA sized from the tables alone |
 | `haus size SPEC --ota-netlist X --array Y --delays D --out DIR` | the sizing closed by one loop-bench run at ss on the netlists X and Y, their wiring counted; writes `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv`, with the clock gap predicted from the delay table D |
@@ -64,12 +65,15 @@ a refused input or any other error, which is reported on one line without a trac
 | `haus noc-reset SPEC --noc N --out DIR` | rst and leak_en toggled in each phase at tt; fails where reset, the phase-1 hold or the leak gating acts out of turn |
 | `haus compare PREDICTIONS LABEL=MEASURED[,MEASURED]...` | each figure against its prediction with the tolerances of architecture table 3.3; fails on any miss |
 | `python3 -m haus.delay_study --out DIR` | the delay-element study: delays, levels and current of each element at every corner and crossing, and the element chosen |
+| `haus array-predict SPEC --array NETLIST --out CSV [--gate FIGURE]` | weight and leak decay of the array with its wiring at the nominal, high and low cap sets, and each coupling's share; fails (status 1) when the wiring moves the weight by more than 0.05 % or the decay by more than 5 % of L, for the figures given by `--gate` (`weight`, `decay`; both by default) |
+| `python3 -m haus.array_study SPEC --schematic X --extracted Y --out DIR` | the array study: both netlists in an ideal integrator in ngspice against `haus array-predict`; writes `measured.csv` |
 
 The make targets run the steps one by one, for the chip that `CHIP` names (`membrane` by
 default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check-layout`,
 `first` (first sizing, drawn and extracted), `size`, `netlists`, `ota`, `clock`, `layout`,
 `extract`, `predictions`, `ota-benches`, `clock-benches`, `noc-reset`, `compare`, `matching`,
-`metal5-coupling`, `signoff` and `pending` (the open rows of signoff/pending).
+`metal5-coupling`, `array-predict` (with `ARRAY_GATE`, the figures that set its status),
+`array-study`, `signoff` and `pending` (the open rows of signoff/pending).
 
 ## 4 Layout of the repository
 
@@ -81,9 +85,9 @@ default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check
 | xschem/ | schematics and symbols of the OTA and the clock generator (its gates are the `noc_*` cells), the array's symbol, and the testbenches |
 | mag/ | Magic Tcl layouts of the OTA (parametric) and the clock generator, and `rows.tcl`, the device rows and channel routing that both use |
 | benches/ | ngspice control scripts of the testbenches |
-| studies/ | decks and scripts of the studies: delay element, matching, OTA phase margin and metal5 coupling over the array |
+| studies/ | decks and scripts of the studies: delay element, matching, the array's weight and leak with its wiring, OTA phase margin and metal5 coupling over the array |
 | tests/ | pytest, with `cases/` (own inputs), `fixtures/` and `faults/` (planted bugs) |
-| doc/ | design review, the OTA's and the clock generator's design reports, and study reports |
+| doc/ | design review, the array's, the OTA's and the clock generator's design reports, and study reports |
 | build/ | everything made, never committed |
 
 The limits files in `signoff/` are copies of the locked specification and are never edited;
