@@ -188,8 +188,10 @@ the wiring capacitors of one node lowered the frequency by 15 % (the output node
 folding nodes f1 and f2) and 9 % (the inverting input), and the extracted array with the
 schematic OTA lowered it by 26 % (24 fF from vg to vss, 37 fF on vout in phase 2). That sizing
 was predicted at 0.96 % settling error at ss with its extracted wiring, against the row's
-0.2 %; hence the closing on the extraction. The array's own wiring is measured by the
-capacitor array's wiring study, which is not built yet.
+0.2 %; hence the closing on the extraction. The array's own wiring is given in
+doc/cap_array.rst. With the array redrawn at commit 01b079b, the closing scaled the
+currents by 2.22, and the least phase margin was 42.4 degrees on the schematic and 46.5
+degrees extracted at ff in phase 1.
 
 Wiring against width. Two extractions of the membrane OTA whose fingers differed by 8.5 % in
 width differed by 1.3 % in wiring, so the closing holds the wiring fixed. At the closing ratio of

@@ -14,6 +14,10 @@ KELVIN = 273.15
 # S3 and S4 inject onto b every cycle; S6 is off in the injection row
 INJECTING_SWITCHES = 2
 
+# least side that the kit's MIM generator draws (its wmin and lmin); a smaller unit
+# would be drawn at this size while the netlist kept the smaller one
+UNIT_LEAST = 2.0
+
 
 class SizingError(Exception):
     pass
@@ -111,6 +115,12 @@ def size_unit(spec, kit_name=None):
     grid = spec["capacitor.grid"]
     width = _side(areas[set_by], aspect, nominal.edge, grid)
     length = _side(areas[set_by], 1 / aspect, nominal.edge, grid)
+    if min(width, length) < UNIT_LEAST:
+        scale = UNIT_LEAST / min(width, length)
+        width = math.ceil(round(width * scale / grid, 6)) * grid
+        length = math.ceil(round(length * scale / grid, 6)) * grid
+        width, length = round(width, 6), round(length, 6)
+        set_by = "least side"
 
     capacitance = {cap: kit.mim(cap, kit_name).unit(width, length) for cap in kit.CAP_SETS}
     return Unit(width, length, counts, set_by, areas, capacitance,

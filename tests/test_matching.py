@@ -90,6 +90,24 @@ def test_unit_counts():
         matching.unit_counts(0.1234, 0.125)
 
 
+@pytest.mark.parametrize("injection_max, side, set_by", [
+    ("5e-3",   2.0,  "least side"),  # every rule asks for less than the generator draws
+    ("4e-3",   2.0,  "injection"),   # the injection rule asks for the least side itself
+    ("3.5e-3", 2.15, "injection"),
+])
+def test_unit_never_below_the_generator(tmp_path, injection_max, side, set_by):
+    text = (ROOT / "specs" / "membrane.toml").read_text()
+    for old, new in (("weight_tolerance = 0.01 ", "weight_tolerance = 0.2  "),
+                     ("noise_max        = 100e-6", "noise_max        = 1e-3"),
+                     ("injection_max    = 2e-3 ", f"injection_max    = {injection_max} ")):
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "small.toml"
+    path.write_text(text)
+    unit = matching.size_unit(spec.load(path))
+    assert (unit.width, unit.length, unit.set_by) == (side, side, set_by)
+
+
 def test_unit_set_by_matching():
     unit = matching.size_unit(spec.load(ROOT / "specs" / "membrane.toml"))
     assert unit.set_by == "matching"

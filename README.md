@@ -97,20 +97,20 @@ The limits files in `signoff/` are copies of the locked specification and are ne
 
 CI must end within 60 minutes on two cores, so every ngspice run has one thread and the benches
 run two at a time on two cores. The table below gives the steps, as printed by `bash .ci/run`
-on a clean clone of commit 1f98bb4 with an empty HOME, held to two cores by `taskset -c 0,1`
-(17 min 52 s in all). The membrane benches are not built yet, and their short forms of both
+on a clean clone of commit 01b079b with an empty HOME, held to two cores by `taskset -c 0,1`
+(17 min 28 s in all). The membrane benches are not built yet, and their short forms of both
 chips must fit in what is left.
 
 | step | wall time, s |
 |---|---|
-| gm/ID tables and `make test` (533 tests) | 102 |
-| delay-element study, five corners and crossings | 143 |
-| membrane_250k: array, both sizing passes, layouts, extractions, OTA and clock benches, compare | 384 |
-| membrane: the same, and the reset test of the clock generator | 413 |
+| tool versions, gm/ID tables and `make test` (648 tests) | 126 |
+| delay-element study, five corners and crossings | 141 |
+| membrane_250k: array, both sizing passes, layouts, extractions, OTA and clock benches, compare, array study | 363 |
+| membrane: the same, and the reset test of the clock generator | 389 |
 | matching study | 8 |
 | `signoff run` of membrane_250k | 6 |
-| package install and `signoff run` of membrane, faults included | 16 |
-| total | 1,072 |
+| package install and `signoff run` of membrane, faults included | 15 |
+| total | 1,048 |
 
 The clock generator's gap bench takes 8 s to 11 s a corner at 1 MHz and 18 s to 27 s at
 250 kHz, whose periods are four times as long at the same 2 ns maximum step.
