@@ -2,6 +2,7 @@
 # test_cap_array.py  Placement, pitch, flips and routing of the array
 # ----------------------------------------------------------------------
 
+import random
 from pathlib import Path
 
 import pytest
@@ -89,6 +90,48 @@ def test_flips_turn_c1_away_from_c(kinds):
     col = 1 + kinds.index("c1")
     facing = col + 1 if flipped[col] else col - 1
     assert placement.kinds[1][facing] == "dummy"
+
+
+def exhaustive_flips(placement):
+    """Every pattern of the inner columns tried, the first of least (cost, departures)."""
+    def cost(flipped):
+        total = 0
+        for row in range(placement.rows):
+            for col in range(placement.cols - 1):
+                top_a, bottom_a = cap_array.NETS[placement.kinds[row][col]]
+                top_b, bottom_b = cap_array.NETS[placement.kinds[row][col + 1]]
+                a_top, b_top = flipped[col], not flipped[col + 1]
+                if a_top and b_top:
+                    total += (cap_array.HARM.get((top_a, bottom_b), 0)
+                              + cap_array.HARM.get((top_b, bottom_a), 0)
+                              + cap_array.HARM_TOPS.get((top_a, top_b), 0)
+                              + cap_array.HARM_TOPS.get((top_b, top_a), 0))
+                elif b_top:
+                    total += cap_array.STRIP_FACING * cap_array.HARM.get((top_b, bottom_a), 0)
+                elif a_top:
+                    total += cap_array.STRIP_FACING * cap_array.HARM.get((top_a, bottom_b), 0)
+        return total
+
+    inner = placement.cols - 2
+    best = None
+    for pattern in range(2 ** inner):
+        flipped = [False] + [bool(pattern >> index & 1) for index in range(inner)] + [True]
+        departures = sum(flipped[col] != (col % 2 == 1) for col in range(placement.cols))
+        if best is None or (cost(flipped), departures) < best[0]:
+            best = ((cost(flipped), departures), flipped)
+    return best[1]
+
+
+def test_flips_match_every_pattern_tried():
+    generator = random.Random(7)
+    for _ in range(200):
+        rows, cols = generator.choice([3, 5, 7]), generator.choice([3, 4, 5, 7, 9])
+        kinds = [["dummy"] * cols for _ in range(rows)]
+        for row in range(1, rows - 1):
+            for col in range(1, cols - 1):
+                kinds[row][col] = generator.choice(["c", "c", "c1", "cl", "dummy"])
+        placement = cap_array.Placement(rows, cols, kinds, 4.35, 4.35)
+        assert cap_array.flips(placement) == exhaustive_flips(placement), kinds
 
 
 def test_flips_keep_the_ring_strips_inwards():
