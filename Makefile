@@ -41,7 +41,7 @@ build/.installed: pyproject.toml
 
 tables: $(TABLES)/.built
 
-$(TABLES)/.built: haus/gmid.py haus/ngspice.py signoff/membrane.limits.toml | install
+$(TABLES)/.built: haus/sizing/gmid.py haus/ngspice.py signoff/membrane.limits.toml | install
 	$(HAUS) tables --out $(TABLES)
 	touch $@
 
@@ -51,7 +51,7 @@ $(TABLES)/.built: haus/gmid.py haus/ngspice.py signoff/membrane.limits.toml | in
 
 emit: $(ARRAY)/cap_array.tcl
 
-$(ARRAY)/cap_array.tcl: $(SPEC) $(wildcard haus/*.py)
+$(ARRAY)/cap_array.tcl: $(SPEC) $(wildcard haus/*.py haus/*/*.py)
 	$(HAUS) emit $(SPEC) --out $(ARRAY)
 
 # Magic exits 0 after a script error, so the log is searched as well
@@ -77,7 +77,7 @@ check-layout: array
 
 FIRST     = $(CHIPDIR)/first
 EXTRACTED = $(CHIPDIR)/extracted
-SIZING_INPUTS = $(SPEC) $(TABLES)/.built $(wildcard haus/*.py haus/templates/*)
+SIZING_INPUTS = $(SPEC) $(TABLES)/.built $(wildcard haus/*.py haus/*/*.py haus/views/templates/*)
 
 first: $(FIRST)/extracted/ota.spice
 

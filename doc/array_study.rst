@@ -61,10 +61,10 @@ Shares are not additive, because couplings on a common node interact.
 ===========
 
 ``studies/array/tb_array.spice`` places the cell under test between the integrator's nodes.
-``python3 -m haus.array_study`` writes three files into each run folder: ``corner.spice``
-with the kit's models at tt and the cap set's passives, ``clock.spice`` with ``fclk`` and
-``vcm`` of the spec file, and ``cap_array.spice``. The ideal elements are listed below, and
-none of them is placed in a cell.
+``python3 -m haus.studies.array_study`` writes three files into each run folder:
+``corner.spice`` with the kit's models at tt and the cap set's passives, ``clock.spice`` with
+``fclk`` and ``vcm`` of the spec file, and ``cap_array.spice``. The ideal elements are listed
+below, and none of them is placed in a cell.
 
 ==============  ===================================================================
 Element         Model
@@ -99,7 +99,7 @@ weight and the simulated decay within 2 % of the predicted decay.
 =================================
 
 The figures of this section were produced from the project's root by ``make CHIP=NAME
-array-study``, which runs ``python3 -m haus.array_study specs/NAME.toml --schematic
+array-study``, which runs ``python3 -m haus.studies.array_study specs/NAME.toml --schematic
 build/NAME/cap_array/cap_array.spice --extracted build/NAME/extracted/cap_array.spice --out
 build/NAME/array_study`` and writes ``build/NAME/array_study/measured.csv``. The arrays are
 those of doc/cap_array.rst, with 20 couplings of 111.1 fF in total on the first chip and 21 of

@@ -81,7 +81,7 @@ to their strip.
 =================
 
 The pitch in each direction is the largest that a rule or a track asks for. The constants of
-``haus/cap_array.py`` and the rules that they carry are listed below.
+``haus/layout/cap_array.py`` and the rules that they carry are listed below.
 
 ==============  ========  ===========================================================
 Constant        um        Rule

@@ -43,9 +43,9 @@ and the long element do not invert.
 ========
 
 The testbench ``studies/delay_element/tb_delay.spice`` holds all parts side by side in one
-deck, so the kit is loaded once per corner. ``python3 -m haus.delay_study`` writes the corner's
-models, ``.temp`` and ``.param vdd`` into ``corner.spice`` of a run folder named after the
-corner, runs ngspice on one thread and reads the ``haus:`` lines of the log.
+deck, so the kit is loaded once per corner. ``python3 -m haus.studies.delay_element`` writes
+the corner's models, ``.temp`` and ``.param vdd`` into ``corner.spice`` of a run folder named
+after the corner, runs ngspice on one thread and reads the ``haus:`` lines of the log.
 
 Each element is measured in a chain of five elements, driven by a minimum inverter (nfet
 0.42/0.15, pfet 0.84/0.15) from a 1 MHz clock of 50 % duty with 0.2 ns edges, so element 3
@@ -89,7 +89,7 @@ back must hold every part at every corner exactly once under the expected header
 =====================================
 
 Every figure of sections 3 and 4 was produced from the project's root by ``make delay-element``,
-which runs ``python3 -m haus.delay_study --out build/delay_element`` and writes
+which runs ``python3 -m haus.studies.delay_element --out build/delay_element`` and writes
 ``build/delay_element/delays.csv`` and ``build/delay_element/choice.txt``.
 
 The table below gives one element or gate at each corner and crossing. For the NOR gates the
@@ -227,10 +227,10 @@ The long element's node carries about 50 fF of its own at tt (2.235 ns over two 
 ``make delay-element`` was called twice with the deck of sections 3 and 4 and gave identical
 tables. The five runs took between 26.7 s and 31.0 s each on one thread, three at a time on a
 shared machine, and the whole target took 55.4 s and 61.7 s. The loaded parts of section 5 were
-then added to the deck, and ``python3 -m haus.delay_study --out build/delay_element`` took
-1 min 53 s on the same machine with other simulations running. It gave the tables of sections 3
-and 4 again to the last printed digit, apart from the inverted inverter's gap at ss_cold
-(186.358 ns against 186.361 ns before).
+then added to the deck, and ``python3 -m haus.studies.delay_element --out build/delay_element``
+took 1 min 53 s on the same machine with other simulations running. It gave the tables of
+sections 3 and 4 again to the last printed digit, apart from the inverted inverter's gap at
+ss_cold (186.358 ns against 186.361 ns before).
 
 7 What was not run
 ==================

@@ -56,8 +56,8 @@ not built yet names the part of the project that will build it.
      - haus predicts the shift at each corner from the kit's MIM parameters and the drawn unit.
        ``haus.kit.mim`` reads the area capacitance and edge term of the nominal, high and low
        sets from the kit's model files.
-     - ``tests/test_matching.py::test_mim_units_at_each_cap_set`` (43.2, 50.2 and 36.9 fF for a
-       4.5 um unit). The strays bench is not built yet.
+     - ``tests/test_unit_capacitor.py::test_mim_units_at_each_cap_set`` (43.2, 50.2 and
+       36.9 fF for a 4.5 um unit). The strays bench is not built yet.
    * - 5
      - Quartering an input pair that is already at 0.42 um crashes the faulty copy, and a pair in
        weak inversion hardly moves the settling error, so ota_input_quarter is not caught.
@@ -112,9 +112,9 @@ not built yet names the part of the project that will build it.
        has no place.
      - minor
      - The array is sized from the unit count of C, C1 and CL, with C1 at the centroid.
-     - ``tests/test_matching.py::test_placement`` and ``test_first_chip_grid`` (5 x 7 places for
-       8 + 1 + 1 units), ``haus check-layout`` on every build, and the drc, lvs and pex checks of
-       cap_array in ``signoff run signoff/membrane.toml``.
+     - ``tests/test_unit_capacitor.py::test_placement`` and ``test_first_chip_grid`` (5 x 7
+       places for 8 + 1 + 1 units), ``haus check-layout`` on every build, and the drc, lvs and
+       pex checks of cap_array in ``signoff run signoff/membrane.toml``.
 
 2 Cases of the second review
 ============================

@@ -47,17 +47,18 @@ File                              Contents
 Two runs are made with the same deck. The run with library section ``tt`` has no mismatch,
 so every ratio must equal C1/C within a relative error of 1e-9, which checks the divider. The
 run with ``tt_mm`` applies the AGAUSS term of the MIM model to each unit instance.
-``python3 -m haus.matching_study`` then computes the sample relative sigma (standard deviation
-over mean) of the 200 ratios and compares it with ``haus.matching.ratio_sigma``. It fails on a
-missing file, a line that does not parse, a count other than 200, a NaN, an error in the
-ngspice log, a missing end line, a second thread or a seed other than the one requested.
+``python3 -m haus.studies.matching`` then computes the sample relative sigma (standard
+deviation over mean) of the 200 ratios and compares it with
+``haus.sizing.unit_capacitor.ratio_sigma``. It fails on a missing file, a line that does not
+parse, a count other than 200, a NaN, an error in the ngspice log, a missing end line, a
+second thread or a seed other than the one requested.
 
 The control block sets ``num_threads=1`` before the analysis, because ngspice otherwise asks
 for 2 OpenMP threads at circuit setup, and the thread count is written into the ratios file.
 The seed is fixed by ``.options seed=N`` in ``ratio_setup.spice``. Note that with ngspice 45
 a run without a seed, and a run with ``set rndseed`` or ``setseed`` in ``.spiceinit``, gave
 different numbers each time. With the option in the deck, two runs with the same seed give
-identical ratios files, and the slow test in ``tests/test_matching_study.py`` checks this.
+identical ratios files, and the slow test in ``tests/test_matching.py`` checks this.
 
 The relative standard error of a sigma estimated from 200 samples is about 5 %, so the 20 %
 limit lies about four standard errors from the prediction.
@@ -111,5 +112,5 @@ gives 0.07394 % (quotient 1.025, PASS).
 The lecture's worked case (String DAC Statistical Performance) applies the same area law to a
 resistor string, where the sigma at mid-scale is the unit sigma times sqrt(N)/2. With
 A_rho = 0.1 um, N = 256 resistors and A = 4.25 um2 per resistor,
-``haus.matching.string_dac_sigma(0.1, 256, 4.25)`` returns 0.388, as the lecture gives. This
-case is covered by ``tests/test_matching.py::test_string_dac_sigma``.
+``haus.sizing.unit_capacitor.string_dac_sigma(0.1, 256, 4.25)`` returns 0.388, as the lecture
+gives. This case is covered by ``tests/test_unit_capacitor.py::test_string_dac_sigma``.

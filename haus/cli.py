@@ -9,7 +9,9 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import cap_array, emit, kit, matching, spec
+from . import kit, spec
+from .layout import cap_array, emit
+from .sizing import unit_capacitor
 
 
 def _check(args):
@@ -23,7 +25,7 @@ def _check(args):
 
 def _unit(args):
     loaded = spec.load(args.spec)
-    print(json.dumps(emit.unit_report(loaded, matching.size_unit(loaded)), indent=1))
+    print(json.dumps(emit.unit_report(loaded, unit_capacitor.size_unit(loaded)), indent=1))
     return 0
 
 
@@ -36,7 +38,7 @@ def _emit(args):
 
 
 def _check_layout(args):
-    from . import check_layout
+    from .layout import check_layout
     loaded = spec.load(args.spec)
     try:
         problems = check_layout.check(args.gds, loaded)
@@ -53,7 +55,7 @@ def _check_layout(args):
 
 
 def _tables(args):
-    from . import gmid
+    from .sizing import gmid
     jobs = args.jobs or len(os.sched_getaffinity(0))
     command = (f"haus tables --out {args.out} --jobs {jobs} --limits {args.limits} "
                f"--width {args.width:g}")
@@ -67,7 +69,10 @@ def _tables(args):
 
 
 def _size(args):
-    from . import netlist, ngspice, ota_bench, size, strays
+    from . import netlist, ngspice
+    from .benches import ota_bench
+    from .predictions import extracted_wiring
+    from .sizing import size
 
     loaded = spec.load(args.spec)
     out = Path(args.out or f"build/{loaded.name}")
@@ -88,7 +93,7 @@ def _size(args):
         print("size: first sizing from the tables, not closed")
     else:
         # the wiring of what the closing run simulates; a schematic has none
-        wiring = strays.load(args.ota_netlist, array)
+        wiring = extracted_wiring.load(args.ota_netlist, array)
         sizing, rows, closing = size.run(loaded, args.tables, out, measure, wiring, args.delays)
         print(f"size: closing at {closing['corner']}, phase 2, on "
               f"{args.ota_netlist or 'the schematic'} and {array}: "
@@ -121,12 +126,13 @@ def _print_gaps(step, rows, delays):
 
 
 def _predict(args):
-    from . import clock, size, strays
+    from .predictions import clock_gap, extracted_wiring
+    from .sizing import size
     loaded = spec.load(args.spec)
-    wiring = strays.load(args.ota_netlist, args.array)
+    wiring = extracted_wiring.load(args.ota_netlist, args.array)
     clock_wiring = None
     if args.clock_netlist:
-        clock_wiring = strays.read(args.clock_netlist, "nonoverlap_clock", clock.PINS)
+        clock_wiring = extracted_wiring.read(args.clock_netlist, "nonoverlap_clock", clock_gap.PINS)
     rows = size.predict_wired(loaded, args.tables, args.sizing, wiring, args.out, args.delays,
                               clock_wiring)
     _print_gaps("predict", rows, args.delays)
@@ -137,12 +143,12 @@ def _predict(args):
 
 # commands whose own modules parse their arguments
 DELEGATED = {
-    "netlist":   ("netlist", "netlist an xschem schematic"),
-    "ota-bench": ("ota_bench", "DC and loop-gain benches of the OTA"),
-    "clock-bench": ("clock_bench", "non-overlap gaps of the clock generator"),
-    "noc-reset": ("reset_check", "reset and leak gating of the clock generator"),
-    "compare":   ("compare", "predictions against measured figures"),
-    "array-predict": ("array_model", "weight and leak decay of the wired array"),
+    "netlist":       ("netlist", "netlist an xschem schematic"),
+    "ota-bench":     ("benches.ota_bench", "DC and loop-gain benches of the OTA"),
+    "clock-bench":   ("benches.clock_bench", "non-overlap gaps of the clock generator"),
+    "noc-reset":     ("benches.noc_reset", "reset and leak gating of the clock generator"),
+    "compare":       ("predictions.compare", "predictions against measured figures"),
+    "array-predict": ("predictions.array_predict", "weight and leak decay of the wired array"),
 }
 
 
@@ -163,11 +169,14 @@ def main(argv=None):
 
 
 def _refusals():
-    from . import gmid, netlist, ngspice, ota, ota_bench, size, strays
-    return (spec.SpecError, kit.KitError, matching.SizingError, cap_array.RoutingError,
+    from . import netlist, ngspice
+    from .benches import ota_bench
+    from .predictions import extracted_wiring
+    from .sizing import gmid, ota, size
+    return (spec.SpecError, kit.KitError, unit_capacitor.SizingError, cap_array.RoutingError,
             ota.SizingError,
             size.StepError, gmid.TableError, netlist.NetlistError, ngspice.SimulationError,
-            ota_bench.BenchError, strays.StrayError)
+            ota_bench.BenchError, extracted_wiring.StrayError)
 
 
 def _dispatch(argv):

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from haus import cap_array, emit, matching, spec
+from haus import spec
+from haus.layout import cap_array, emit
+from haus.sizing import unit_capacitor
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cap_array"
@@ -153,7 +155,7 @@ def test_boxed_unit_is_refused_by_place():
 
 
 def test_larger_grid_when_the_smallest_cannot_be_led_out():
-    counts = matching.unit_counts(1.0, 0.125)
+    counts = unit_capacitor.unit_counts(1.0, 0.125)
     placement = cap_array.place(counts, 4.35, 4.35)
     smallest = cap_array._inner_sizes(counts.c + counts.c1 + counts.cl)[0]
     assert (placement.rows - 2) * (placement.cols - 2) > smallest[0] * smallest[1]

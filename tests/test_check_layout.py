@@ -13,7 +13,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from haus import cap_array, check_layout, matching, spec
+from haus import spec
+from haus.layout import cap_array, check_layout
+from haus.sizing import unit_capacitor
 
 ROOT    = Path(__file__).resolve().parents[1]
 FAULTS  = ROOT / "tests" / "faults"
@@ -44,7 +46,7 @@ def project_copy(where, fault=None):
 def planted(where, fault):
     """Project copy whose generator carries a fault appended from CASES, built with make array."""
     project_copy(where)
-    with (where / "haus" / "cap_array.py").open("a") as source:
+    with (where / "haus" / "layout" / "cap_array.py").open("a") as source:
         source.write((CASES / f"{fault}.py").read_text())
     result = run(["make", "array"], where)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -64,7 +66,7 @@ def edited(clean, target, change):
 
 
 def placement_of(membrane):
-    unit = matching.size_unit(membrane)
+    unit = unit_capacitor.size_unit(membrane)
     return cap_array.place(unit.counts, unit.width, unit.length)
 
 

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haus import clock_bench, ngspice, reset_check
-from haus.clock_bench import GAP_COLUMNS, GAP_NETS, BenchError
-from haus.reset_check import Record, Trace
+from haus import ngspice
+from haus.benches import clock_bench, noc_reset
+from haus.benches.clock_bench import GAP_COLUMNS, GAP_NETS
+from haus.benches.common import BenchError
+from haus.benches.noc_reset import Record, Trace
 
 ROOT    = Path(__file__).resolve().parents[1]
 SPEC    = str(ROOT / "specs" / "membrane.toml")
@@ -361,7 +363,7 @@ def test_gap_bench_on_an_ideal_clock(tmp_path):
 
 @pytest.mark.slow
 def test_reset_bench_on_a_clock_that_ignores_rst(tmp_path):
-    checks, _ = reset_check.run_reset(TT, IDEAL, tmp_path)
+    checks, _ = noc_reset.run_reset(TT, IDEAL, tmp_path)
     misses = failed(checks)
     assert any("rst pulse 3.6005 us to 4.2005 us, rising in phase 1, missed" in text for text in misses)
     assert any("leak_en rises at 19.7005 us in phase 1: phi2e_leak rises at 20.0101 us, "
@@ -438,7 +440,7 @@ def scenario(reset=((2.5003 * US, 4.5003 * US),), rst=((1.6 * US, 2.2 * US),),
         "phi1_leak":  trace(shift(leak1, ON, OFF)),
         "phi2e_leak": trace(shift(leak2, ON - EARLY, OFF - EARLY)),
     }
-    for gate in reset_check.LEAK_GATES:
+    for gate in noc_reset.LEAK_GATES:
         with_levels(traces, gate)
     return traces
 
@@ -467,7 +469,7 @@ def failed(checks):
 
 
 def test_the_designed_behaviour_passes_every_check():
-    checks = reset_check.check(record(scenario()))
+    checks = noc_reset.check(record(scenario()))
     assert failed(checks) == []
     assert len(checks) == 11
 
@@ -475,13 +477,13 @@ def test_the_designed_behaviour_passes_every_check():
 @pytest.mark.parametrize("delay, passes", [(49 * NS, True), (51 * NS, False)])
 def test_reset_rises_at_a_clk_edge(delay, passes):
     traces = scenario(reset=((2.5 * US + delay, 4.5003 * US),))
-    assert (failed(reset_check.check_reset_edges(record(traces))) == []) is passes
+    assert (failed(noc_reset.check_reset_edges(record(traces))) == []) is passes
 
 
 @pytest.mark.parametrize("delay, passes", [(49 * NS, True), (51 * NS, False)])
 def test_rst_pulse_is_caught_at_the_next_edge(delay, passes):
     traces = scenario(reset=((2.5 * US + delay, 4.5003 * US),))
-    misses = failed(reset_check.check_rst_caught(record(traces)))
+    misses = failed(noc_reset.check_rst_caught(record(traces)))
     assert (misses == []) is passes
     if not passes:
         assert "missed" in misses[0]
@@ -489,7 +491,7 @@ def test_rst_pulse_is_caught_at_the_next_edge(delay, passes):
 
 def test_rst_pulse_without_a_reset_is_missed():
     traces = scenario(reset=())
-    assert "missed" in failed(reset_check.check_rst_caught(record(traces)))[0]
+    assert "missed" in failed(noc_reset.check_rst_caught(record(traces)))[0]
 
 
 @pytest.mark.parametrize("before, passes", [(-PS, True), (PS, False)])
@@ -498,7 +500,7 @@ def test_phase2_stays_low_while_reset_is_high(before, passes):
     traces = scenario()
     rise = edge(traces, "phi2e", True, 4.5 * US)
     traces = moved(traces, "phi2e", rise, 4.5003 * US - before)
-    misses = failed(reset_check.check_phase1_held(record(traces)))
+    misses = failed(noc_reset.check_phase1_held(record(traces)))
     assert (misses == []) is passes
     if not passes:
         assert "phi2e rises at 4.5003 us" in misses[0]
@@ -509,13 +511,13 @@ def test_phase1_falling_in_reset_fails():
     fall = 3.0 * US + OFF
     traces["phi1"] = Trace(True, tuple(sorted(traces["phi1"].edges
                                               + ((fall, False), (fall + 10 * NS, True)))))
-    assert "phi1 falls" in failed(reset_check.check_phase1_held(record(traces)))[0]
+    assert "phi1 falls" in failed(noc_reset.check_phase1_held(record(traces)))[0]
 
 
 @pytest.mark.parametrize("held, passes", [(0.951 * US, True), (0.949 * US, False)])
 def test_reset_is_held_a_whole_cycle(held, passes):
     traces = scenario(reset=((2.5003 * US, 2.5003 * US + held),))
-    misses = [text for text in failed(reset_check.check_release(record(traces)))
+    misses = [text for text in failed(noc_reset.check_release(record(traces)))
               if "held" in text]
     assert (misses == []) is passes
 
@@ -523,7 +525,7 @@ def test_reset_is_held_a_whole_cycle(held, passes):
 @pytest.mark.parametrize("delay, passes", [(49 * NS, True), (51 * NS, False)])
 def test_reset_falls_at_a_clk_edge(delay, passes):
     traces = scenario(reset=((2.5003 * US, 4.5 * US + delay),))
-    misses = [text for text in failed(reset_check.check_release(record(traces)))
+    misses = [text for text in failed(noc_reset.check_release(record(traces)))
               if "not at a rising clk edge" in text]
     assert (misses == []) is passes
 
@@ -533,7 +535,7 @@ def test_whole_phase2_follows_the_release(delay, passes):
     traces = scenario()
     rise = edge(traces, "phi2", True, 4.5 * US)
     traces = moved(traces, "phi2", rise, 5.0 * US + delay)
-    misses = failed(reset_check.check_release(record(traces)))
+    misses = failed(noc_reset.check_release(record(traces)))
     assert (misses == []) is passes
     if not passes:
         assert "no whole phase 2 follows" in misses[0]
@@ -541,10 +543,10 @@ def test_whole_phase2_follows_the_release(delay, passes):
 
 def test_reset_again_before_phase2_is_over_fails():
     traces = scenario(reset=((2.5003 * US, 4.5003 * US), (5.5003 * US, 7.5003 * US)))
-    misses = failed(reset_check.check_release(record(traces)))
+    misses = failed(noc_reset.check_release(record(traces)))
     assert not any("no whole phase 2" in text for text in misses)
     traces["reset"] = trace([(2.5003 * US, 4.5003 * US), (5.2 * US, 7.5003 * US)])
-    misses = failed(reset_check.check_release(record(traces)))
+    misses = failed(noc_reset.check_release(record(traces)))
     assert any("reset again at 5.2000 us" in text for text in misses)
 
 
@@ -553,7 +555,7 @@ def test_phi1_leak_closes_with_phi1(late, passes):
     traces = scenario()
     rise = edge(traces, "phi1_leak", True, 7 * US)
     traces = moved(traces, "phi1_leak", rise, rise + late)
-    misses = failed(reset_check.check_leak_closures(record(traces)))
+    misses = failed(noc_reset.check_leak_closures(record(traces)))
     assert (misses == []) is passes
     if not passes:
         assert "not with phi1" in misses[0]
@@ -566,7 +568,7 @@ def test_phi2e_leak_follows_a_whole_phi1_leak_closure(early, passes):
     first = edge(traces, "phi2e_leak", True, 5.7 * US)
     ends = edge(traces, "phi1_leak", False, 5.7 * US)
     traces = moved(traces, "phi2e_leak", first, min(first, ends - early))
-    misses = failed(reset_check.check_leak_enable(record(traces)))
+    misses = failed(noc_reset.check_leak_enable(record(traces)))
     assert (misses == []) is passes
     if not passes:
         assert "before the first phi1_leak closure" in misses[0]
@@ -578,7 +580,7 @@ def test_phi2e_leak_without_a_phi1_leak_closure_before_it_fails():
     ends = edge(traces, "phi1_leak", False, first)
     edges = [(t, rising) for t, rising in traces["phi1_leak"].edges if t not in (first, ends)]
     traces["phi1_leak"] = Trace(False, tuple(edges))
-    misses = failed(reset_check.check_leak_closures(record(traces)))
+    misses = failed(noc_reset.check_leak_closures(record(traces)))
     assert any("no whole phi1_leak closure" in text for text in misses)
 
 
@@ -587,7 +589,7 @@ def test_leak_starts_at_the_next_clk_edge(delay, passes):
     traces = scenario()
     first = edge(traces, "phi1_leak", True, 5.7 * US)
     traces = moved(traces, "phi1_leak", first, 6.5 * US + delay)
-    misses = failed(reset_check.check_leak_enable(record(traces)))
+    misses = failed(noc_reset.check_leak_enable(record(traces)))
     assert (misses == []) is passes
     if not passes:
         assert "not at the clk rise at 6.5000 us" in misses[0]
@@ -598,7 +600,7 @@ def test_leak_gate_closing_after_leak_en_falls_fails():
     late = 9.0 * US + ON - EARLY
     traces["phi2e_leak"] = Trace(False, traces["phi2e_leak"].edges
                                  + ((late, True), (late + 0.49 * US, False)))
-    misses = failed(reset_check.check_leak_enable(record(traces)))
+    misses = failed(noc_reset.check_leak_enable(record(traces)))
     assert misses and "phi2e_leak rises at 9.0114 us" in misses[0]
 
 
@@ -611,7 +613,7 @@ def test_leak_gate_glitch(level, width, passes):
     rising = not base.at(at)
     traces[level] = Trace(base.high, tuple(sorted(base.edges + ((at, rising),
                                                                 (at + width, not rising)))))
-    misses = failed(reset_check.check_glitches(record(traces)))
+    misses = failed(noc_reset.check_glitches(record(traces)))
     assert (misses == []) is passes
     if not passes:
         assert f"{level} {'high' if rising else 'low'} for 99.000 ns" in misses[0]
@@ -619,7 +621,7 @@ def test_leak_gate_glitch(level, width, passes):
 
 def test_record_without_events_tries_nothing():
     traces = scenario(reset=(), rst=(), leak=())
-    misses = failed(reset_check.check(record(traces)))
+    misses = failed(noc_reset.check(record(traces)))
     assert any("rst never rises" in text for text in misses)
     assert any("reset is never released" in text for text in misses)
     assert any("leak is not tried" in text for text in misses)
@@ -628,24 +630,24 @@ def test_record_without_events_tries_nothing():
 def test_reset_record_reads_from_a_run(tmp_path):
     times = np.linspace(0, 2 * US, 2001)
     table = [times] + [np.where((times > 0.5 * US) & (times < 1.0 * US), VDD, 0.0)
-                       for _ in reset_check.RESET_NETS]
-    lines = [" ".join(reset_check.RESET_COLUMNS)]
+                       for _ in noc_reset.RESET_NETS]
+    lines = [" ".join(noc_reset.RESET_COLUMNS)]
     lines += [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(table)]
-    (tmp_path / reset_check.RESET_DATA).write_text("\n".join(lines) + "\n")
+    (tmp_path / noc_reset.RESET_DATA).write_text("\n".join(lines) + "\n")
     log = f"haus: reset rows {len(times)}\nhaus: end\n"
-    got = reset_check.read_record(tmp_path, log, VDD, PERIOD)
+    got = noc_reset.read_record(tmp_path, log, VDD, PERIOD)
     assert got["clk"].rises == [pytest.approx(0.5005 * US)]
     assert set(got.traces) >= {"phi1_leak/10", "phi2e_leak/90"}
     with pytest.raises(BenchError, match="no 'haus: end' line"):
-        reset_check.read_record(tmp_path, "haus: reset rows 2001\n", VDD, PERIOD)
+        noc_reset.read_record(tmp_path, "haus: reset rows 2001\n", VDD, PERIOD)
 
 
 @pytest.mark.parametrize("passed, status", [(True, 0), (False, 1)])
 def test_reset_command_exit_status(capsys, tmp_path, monkeypatch, passed, status):
-    checks = [reset_check.Check(True, "reset rises at 4.5004 us"),
-              reset_check.Check(passed, "rst pulse 3.6005 us to 4.2005 us caught")]
-    monkeypatch.setattr(reset_check, "run_reset", lambda *args: (checks, 20.0))
-    assert reset_check.main([SPEC, "--noc", "x", "--out", str(tmp_path)]) == status
+    checks = [noc_reset.Check(True, "reset rises at 4.5004 us"),
+              noc_reset.Check(passed, "rst pulse 3.6005 us to 4.2005 us caught")]
+    monkeypatch.setattr(noc_reset, "run_reset", lambda *args: (checks, 20.0))
+    assert noc_reset.main([SPEC, "--noc", "x", "--out", str(tmp_path)]) == status
     printed = capsys.readouterr().out
     assert "rst pulse 3.6005 us to 4.2005 us caught" in printed
     assert f"2 checks, {0 if passed else 1} missed" in printed
@@ -654,5 +656,5 @@ def test_reset_command_exit_status(capsys, tmp_path, monkeypatch, passed, status
 def test_unreadable_reset_run_exits_2(tmp_path, monkeypatch):
     def broken(*args):
         raise BenchError("tb_noc_reset.txt: data file missing")
-    monkeypatch.setattr(reset_check, "run_reset", broken)
-    assert reset_check.main([SPEC, "--noc", "x", "--out", str(tmp_path)]) == 2
+    monkeypatch.setattr(noc_reset, "run_reset", broken)
+    assert noc_reset.main([SPEC, "--noc", "x", "--out", str(tmp_path)]) == 2

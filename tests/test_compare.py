@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from haus import compare
+from haus.predictions import compare
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "compare"

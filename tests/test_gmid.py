@@ -12,8 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haus import cli, gmid, ngspice
-from haus.gmid import TableError
+from haus import cli, ngspice
+from haus.sizing import gmid
+from haus.sizing.gmid import TableError
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases" / "gmid"

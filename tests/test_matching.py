@@ -1,175 +1,181 @@
 # ----------------------------------------------------------------------
-# test_matching.py  Worked cases and the unit capacitor
+# test_matching.py  Ratio sigma study and its ngspice output
 # ----------------------------------------------------------------------
 
+import filecmp
+import importlib.util
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from haus import cap_array, equivalent_resistor, kit, matching, spec
+from haus import kit
+from haus.sizing import unit_capacitor
+from haus.studies import matching
+from haus.studies.matching import SAMPLES, StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "matching"
+UNIT = CASES / "unit.json"
+STUDY = ROOT / "studies" / "matching"
 
 
-def three_digits(value, expected):
-    return f"{value:.3g}" == f"{expected:.3g}"
+def predicted():
+    return unit_capacitor.ratio_sigma(kit.mim("nom"), 4.35, 4.35, 1, 8)
 
 
-# ----------------------------------------------------------------------
-# Worked cases of the lecture
-# ----------------------------------------------------------------------
-
-def test_string_dac_sigma():
-    # String DAC Statistical Performance: A_rho = 0.1 um, N = 256, A = 4.25 um2
-    value = matching.string_dac_sigma(0.1, 256, 4.25)
-    assert three_digits(value, 0.388)
-    assert not three_digits(matching.string_dac_sigma(0.1, 256, 2 * 4.25), 0.388)
+def write_run(folder, ratios, seed=1, threads=1, log=CASES / "clean.log"):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"seed {seed}", f"threads {threads}"]
+    lines += [f"ratio_{index:03d} = {value:.15e}" for index, value in enumerate(ratios)]
+    (folder / "ratios.txt").write_text("\n".join(lines + ["end"]) + "\n")
+    shutil.copy(log, folder / "ngspice.log")
+    return folder
 
 
-def test_rc_pole():
-    # How bad is the problem?: 1 kOhm, 1 kHz pole, 1 fF/um2
-    capacitance = equivalent_resistor.pole_capacitance(1e3, 1e3)
-    assert three_digits(capacitance * 1e6, 0.159)
-    area = equivalent_resistor.plate_area(capacitance, 1e-15)
-    assert three_digits(area, 1.59e8)
+def spread(sigma, count=SAMPLES, mean=0.125):
+    # alternate signs, scaled so that the sample sigma is exactly sigma
+    step = sigma * math.sqrt((count - 1) / count)
+    return [mean * (1 + (step if index % 2 else -step)) for index in range(count)]
 
 
-def test_switched_resistor():
-    assert equivalent_resistor.switched(1e6, 1e-12) == pytest.approx(1e6)
-    with pytest.raises(ValueError):
-        equivalent_resistor.switched(0, 1e-12)
-    with pytest.raises(ValueError):
-        equivalent_resistor.pole_capacitance(-1, 1e3)
-
-
-def test_sigma_rejects_empty_area():
-    with pytest.raises(ValueError):
-        matching.sigma(0.0047, 0)
+def run_study(tmp_path, sigma, nominal=None, **options):
+    write_run(tmp_path / "tt", nominal or [0.125] * SAMPLES)
+    write_run(tmp_path / "tt_mm", spread(sigma), **options)
+    return matching.main([str(UNIT), "--seed", "1",
+                                "--nominal", str(tmp_path / "tt"),
+                                "--mismatch", str(tmp_path / "tt_mm")])
 
 
 # ----------------------------------------------------------------------
-# Kit parameters
+# Comparison with the prediction
 # ----------------------------------------------------------------------
 
-def test_mim_units_at_each_cap_set():
-    # 4.5 um units: 43.2 fF nominal, 50.2 fF high and 36.9 fF low
-    values = {cap: kit.mim(cap).unit(4.5, 4.5) * 1e15 for cap in kit.CAP_SETS}
-    assert values["nom"] == pytest.approx(43.2, abs=0.05)
-    assert values["high"] == pytest.approx(50.2, abs=0.05)
-    assert values["low"] == pytest.approx(36.9, abs=0.05)
-    assert kit.mim().mismatch == pytest.approx(0.0047)
+@pytest.mark.parametrize("factor, passes", [(1.19, True), (0.81, True),
+                                            (1.21, False), (0.79, False)])
+def test_limit_on_each_side(factor, passes):
+    quotient, close = matching.compare(predicted(), factor * predicted())
+    assert quotient == pytest.approx(factor)
+    assert close is passes
 
 
-def test_unknown_kit(monkeypatch):
-    with pytest.raises(kit.KitError, match="nokit"):
-        kit.mim("nom", "nokit")
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(kit.KitError, match="PDK_ROOT"):
-        kit.mim()
+@pytest.mark.parametrize("factor, status", [(1.0, 0), (1.19, 0), (0.81, 0),
+                                            (1.21, 1), (0.79, 1)])
+def test_study_verdict(tmp_path, capsys, factor, status):
+    assert run_study(tmp_path, factor * predicted()) == status
+    output = capsys.readouterr().out
+    assert output.splitlines()[-1] == ("matching: PASS" if status == 0 else "matching: FAIL")
+    assert f"{factor:.3f}" in output
 
 
-def test_unknown_cap_set():
-    with pytest.raises(kit.KitError, match="medium"):
-        kit.mim("medium")
+def test_relative_sigma_of_a_spread():
+    assert matching.relative_sigma(spread(1e-3)) == pytest.approx(1e-3, rel=1e-9)
 
 
-def test_gate_cap():
-    assert kit.gate_cap() == pytest.approx(8.33e-15, rel=0.01)
+def test_nominal_ratio_off_one_eighth_fails(tmp_path):
+    nominal = [0.125] * (SAMPLES - 1) + [0.125 * (1 + 1e-6)]
+    assert run_study(tmp_path, predicted(), nominal=nominal) == 1
 
 
 # ----------------------------------------------------------------------
-# Unit capacitor
+# Broken ngspice output
 # ----------------------------------------------------------------------
 
-def test_unit_counts():
-    assert matching.unit_counts(0.125, 0.125) == matching.Counts(8, 1, 1)
-    assert matching.unit_counts(0.25, 0.125) == matching.Counts(8, 2, 1)
-    assert matching.unit_counts(0.5, 0.0) == matching.Counts(2, 1, 0)
-    with pytest.raises(matching.SizingError, match="0.1234"):
-        matching.unit_counts(0.1234, 0.125)
+def test_missing_output(tmp_path):
+    with pytest.raises(StudyError, match="output missing"):
+        matching.read_ratios(tmp_path / "ratios.txt")
 
 
-@pytest.mark.parametrize("injection_max, side, set_by", [
-    ("5e-3",   2.0,  "least side"),  # every rule asks for less than the generator draws
-    ("4e-3",   2.0,  "injection"),   # the injection rule asks for the least side itself
-    ("3.5e-3", 2.15, "injection"),
+def test_missing_run_folder_fails(tmp_path):
+    write_run(tmp_path / "tt", [0.125] * SAMPLES)
+    assert matching.main([str(UNIT), "--seed", "1", "--nominal", str(tmp_path / "tt"),
+                                "--mismatch", str(tmp_path / "tt_mm")]) == 2
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_number.txt", r":5: '1\.25O9.*' is not a number"),
+    ("garbled_line.txt",   r":5: cannot parse 'Warning"),
+    ("truncated.txt",      r":5: cannot parse 'ratio_002 ='"),
+    ("nan.txt",            r":4: ratio 1 is nan"),
+    ("no_end.txt",         r"no end line"),
+    ("short.txt",          r"3 ratios, expected 200"),
 ])
-def test_unit_never_below_the_generator(tmp_path, injection_max, side, set_by):
-    text = (ROOT / "specs" / "membrane.toml").read_text()
-    for old, new in (("weight_tolerance = 0.01 ", "weight_tolerance = 0.2  "),
-                     ("noise_max        = 100e-6", "noise_max        = 1e-3"),
-                     ("injection_max    = 2e-3 ", f"injection_max    = {injection_max} ")):
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / "small.toml"
-    path.write_text(text)
-    unit = matching.size_unit(spec.load(path))
-    assert (unit.width, unit.length, unit.set_by) == (side, side, set_by)
+def test_broken_output_fails(case, message):
+    with pytest.raises(StudyError, match=message):
+        matching.read_ratios(CASES / case)
 
 
-def test_unit_set_by_matching():
-    unit = matching.size_unit(spec.load(ROOT / "specs" / "membrane.toml"))
-    assert unit.set_by == "matching"
-    assert unit.width == unit.length == 4.35
-    # three sigma with a margin of 3 inside the 1 % row
-    assert 9 * unit.ratio_sigma <= 0.01
-    assert 9 * matching.ratio_sigma(kit.mim(), unit.width - 0.05, unit.length - 0.05, 1, 8) > 0.01
+@pytest.mark.parametrize("count", [SAMPLES - 1, SAMPLES + 1])
+def test_wrong_count_fails(tmp_path, count):
+    write_run(tmp_path, [0.125] * count)
+    with pytest.raises(StudyError, match=f"{count} ratios, expected {SAMPLES}"):
+        matching.read_ratios(tmp_path / "ratios.txt")
 
 
-def test_weight_sigma_formula():
-    # the relative sigma of a one-unit C1 over eight units is 0.0047 sqrt(1.125 / A)
-    mim = kit.mim()
-    area = (4.35 + mim.edge) ** 2
-    assert matching.ratio_sigma(mim, 4.35, 4.35, 1, 8) == pytest.approx(
-        0.0047 * math.sqrt(1.125 / area))
+def test_error_in_log_fails(tmp_path):
+    write_run(tmp_path, [0.125] * SAMPLES, log=CASES / "error.log")
+    with pytest.raises(StudyError, match=r"ngspice reported 'Error: RHS"):
+        matching.read_run(tmp_path, 1)
 
 
-def test_largest_area_sets_the_unit(tmp_path):
-    text = (ROOT / "specs" / "membrane.toml").read_text()
-    path = tmp_path / "noisy.toml"
-    path.write_text(text.replace("noise_max        = 100e-6", "noise_max        = 40e-6"))
-    unit = matching.size_unit(spec.load(path))
-    assert unit.set_by == "noise"
-    assert unit.areas["noise"] > unit.areas["matching"] > unit.areas["injection"]
+def test_missing_log_fails(tmp_path):
+    write_run(tmp_path, [0.125] * SAMPLES).joinpath("ngspice.log").unlink()
+    with pytest.raises(StudyError, match="log missing"):
+        matching.read_run(tmp_path, 1)
 
-    path.write_text(text.replace("injection_left   = 0.25", "injection_left   = 0.9"))
-    unit = matching.size_unit(spec.load(path))
-    assert unit.set_by == "injection"
-    assert unit.areas["injection"] > unit.areas["matching"]
+
+def test_second_thread_fails(tmp_path):
+    assert run_study(tmp_path, predicted(), threads=2) == 2
+
+
+def test_other_seed_fails(tmp_path):
+    assert run_study(tmp_path, predicted(), seed=7) == 2
 
 
 # ----------------------------------------------------------------------
-# Placement
+# Setup of the deck
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("weight, leak", [(0.125, 0.125), (0.25, 0.125)])
-def test_placement(weight, leak):
-    counts = matching.unit_counts(weight, leak)
-    placement = cap_array.place(counts, 4.35, 4.35)
-    centre = ((placement.rows - 1) / 2, (placement.cols - 1) / 2)
-    assert placement.count("c") == counts.c
-    assert placement.count("c1") == counts.c1
-    assert placement.count("cl") == counts.cl
-    assert placement.centroid("c") == centre
-    assert placement.centroid("c1") == centre
-    for row, col, kind in placement.places():
-        if placement.ring(row, col):
-            assert kind == "dummy"
+def load_setup():
+    spec = importlib.util.spec_from_file_location("ratio_setup", STUDY / "ratio_setup.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def test_first_chip_grid():
-    placement = cap_array.place(matching.Counts(8, 1, 1), 4.35, 4.35)
-    assert (placement.rows, placement.cols) == (5, 7)
-    assert placement.kinds[2][3] == "c1"
+def test_setup_follows_the_unit(tmp_path):
+    library = kit.model_library()
+    assert load_setup().main([str(CASES / "unit_wide.json"), "--library", str(library),
+                              "--corner", "tt_mm", "--seed", "5", "--out", str(tmp_path)]) == 0
+    lines = (tmp_path / "ratio_setup.spice").read_text().splitlines()
+    assert f".lib {library} tt_mm" in lines
+    assert ".options seed=5" in lines
+    assert ".param unit_w=6.0 unit_l=5.0" in lines
+    assert sum(line.startswith("xc1_") and " in out " in line for line in lines) == 1
+    assert sum(line.startswith("xc_") and " out 0 " in line for line in lines) == 4
+    assert not any(" m=" in line for line in lines)
+    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text().splitlines()
 
 
-def test_netlist_has_every_place():
-    placement = cap_array.place(matching.Counts(8, 1, 1), 4.35, 4.35)
-    text = cap_array.netlist(placement, "specs/membrane.toml")
-    devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 35
-    assert sum(" vg vout " in line for line in devices) == 8
-    assert sum(" b a " in line for line in devices) == 1
-    assert sum(" l vcm " in line for line in devices) == 1
-    assert "m=" not in text
+# ----------------------------------------------------------------------
+# The real deck
+# ----------------------------------------------------------------------
+
+@pytest.mark.slow
+def test_mismatch_run_end_to_end(tmp_path):
+    folder = tmp_path / "matching"
+    done = subprocess.run(["make", "-s", "-f", "studies/matching/matching.mk", "matching",
+                           f"MATCHING={folder}"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines()[-1] == "matching: PASS"
+
+    # a second run with the same seed gives the same numbers
+    again = tmp_path / "again"
+    shutil.copytree(folder / "tt_mm", again)
+    (again / "ratios.txt").unlink()
+    subprocess.run(["ngspice", "-b", "tb_ratio.spice"], cwd=again, capture_output=True,
+                   timeout=60, check=True)
+    assert filecmp.cmp(folder / "tt_mm" / "ratios.txt", again / "ratios.txt", shallow=False)

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haus import matching, ota, size, spec, strays
+from haus import spec
+from haus.predictions import extracted_wiring
+from haus.sizing import ota, size, unit_capacitor
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -127,7 +129,7 @@ def test_no_or_two_crossings_are_refused():
 @pytest.fixture(scope="module", params=["membrane", "membrane_250k"])
 def sized(request):
     loaded = spec.load(ROOT / "specs" / f"{request.param}.toml")
-    unit = matching.size_unit(loaded)
+    unit = unit_capacitor.size_unit(loaded)
     where = size.conditions(loaded, unit)
     window, step, row_step = size.timing(loaded)
     tables = size.load_tables(TABLES, list(where))
@@ -286,7 +288,7 @@ def _ugf(sized, phase, loads=None, wiring=None):
 @pytest.mark.parametrize("phase", [1, 2])
 def test_wiring_at_vout_is_a_load(sized, phase):
     loads = sized[1]["tt"].loads
-    wiring = strays.Strays(array=[("vout", "vss", 50e-15)])
+    wiring = extracted_wiring.Strays(array=[("vout", "vss", 50e-15)])
     heavier = dataclasses.replace(loads, cload=loads.cload + 50e-15)
     assert _ugf(sized, phase, wiring=wiring) == pytest.approx(_ugf(sized, phase, heavier),
                                                               rel=1e-9)
@@ -295,7 +297,7 @@ def test_wiring_at_vout_is_a_load(sized, phase):
 
 def test_wiring_of_node_l_follows_the_phase(sized):
     loads = sized[1]["tt"].loads
-    wiring = strays.Strays(array=[("l", "vss", 50e-15)])
+    wiring = extracted_wiring.Strays(array=[("l", "vss", 50e-15)])
     # phase 1: l is on vout, a load; phase 2: l is on vg, part of the feedback's shunt
     phase1 = dataclasses.replace(loads, cload=loads.cload + 50e-15)
     phase2 = dataclasses.replace(loads, cl=loads.cl + 50e-15)
@@ -306,7 +308,7 @@ def test_wiring_of_node_l_follows_the_phase(sized):
 
 
 def test_ota_wiring_between_two_grounds_changes_nothing(sized):
-    wiring = strays.Strays(ota=[("vdd", "vss", 1e-12), ("inp", "vss", 1e-12)])
+    wiring = extracted_wiring.Strays(ota=[("vdd", "vss", 1e-12), ("inp", "vss", 1e-12)])
     assert _ugf(sized, 2, wiring=wiring) == pytest.approx(_ugf(sized, 2), rel=1e-12)
 
 
@@ -314,7 +316,7 @@ def test_closing_counts_the_wiring(sized):
     loaded, where, tables, the_rules, sizing = sized
     measured = sizing.ugf_needed * 0.8
     plain = size.closing_ratio(sizing, measured, size.phase2_ugf(tables, where, "ss"))
-    wiring = strays.Strays(ota=[("out", "vss", 300e-15)])
+    wiring = extracted_wiring.Strays(ota=[("out", "vss", 300e-15)])
     predicted = size.phase2_ugf(tables, where, "ss", wiring)
     wired = size.closing_ratio(sizing, measured, predicted)
     # fixed wiring weighs less against the widened devices, so less current is asked for

@@ -11,8 +11,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from haus import ngspice, ota_bench
-from haus.ota_bench import BenchError, Netlists
+from haus import ngspice
+from haus.benches import common, ota_bench
+from haus.benches.common import BenchError
+from haus.benches.ota_bench import Netlists
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ota_bench"
@@ -123,7 +125,7 @@ def dc_folder(tmp_path, data):
 
 
 def test_good_file_reads(tmp_path):
-    table = ota_bench.read_table(CASES / "dc_good.txt", ota_bench.DC_COLUMNS, 5)
+    table = common.read_table(CASES / "dc_good.txt", ota_bench.DC_COLUMNS, 5)
     assert table.shape == (5, 3)
     assert table[2, 1] == 0.9
 
@@ -232,7 +234,7 @@ def test_crossings_other_than_one_fail(loop, words):
 # ----------------------------------------------------------------------
 
 def test_xschem_ota_block_is_cut():
-    text = ota_bench.strip_subckt((CASES / "tb_netlist.spice").read_text(), "ota")
+    text = common.strip_subckt((CASES / "tb_netlist.spice").read_text(), "ota")
     assert not [line for line in text.splitlines() if line.lower().startswith(".subckt")]
     assert "XMN2" not in text and "ota.sym" not in text
     assert "x1 vdd 0 ibias vcm inn out ota" in text
@@ -243,9 +245,9 @@ def test_broken_ota_blocks_fail():
     text = (CASES / "tb_netlist.spice").read_text()
     head = ".subckt ota vdd vss ibias inp inn out"
     with pytest.raises(BenchError, match="2 .subckt ota"):
-        ota_bench.strip_subckt(text.replace(head, head + "\n.ends\n" + head), "ota")
+        common.strip_subckt(text.replace(head, head + "\n.ends\n" + head), "ota")
     with pytest.raises(BenchError, match="no .ends"):
-        ota_bench.strip_subckt(text.replace(".ends", "* no end"), "ota")
+        common.strip_subckt(text.replace(".ends", "* no end"), "ota")
 
 
 # ----------------------------------------------------------------------

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from command import haus, refused
-from haus import cap_array, cli, emit, spec
+from haus import cli, spec
+from haus.layout import cap_array, emit
 
 ROOT  = Path(__file__).resolve().parents[1]
 SPEC  = ROOT / "specs" / "membrane.toml"

@@ -17,5 +17,5 @@ array-predict: $(EXTRACTED)/cap_array.spice
 
 # six runs, two at a time, on every call
 array-study: $(ARRAY)/cap_array.tcl $(EXTRACTED)/cap_array.spice
-	$(PYTHON) -m haus.array_study $(SPEC) --schematic $(ARRAY)/cap_array.spice \
+	$(PYTHON) -m haus.studies.array_study $(SPEC) --schematic $(ARRAY)/cap_array.spice \
 	    --extracted $(EXTRACTED)/cap_array.spice --out $(ARRAY_STUDY)

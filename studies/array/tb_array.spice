@@ -3,9 +3,9 @@
 * tb_array.spice  Weight and leak decay of the array, ideal integrator
 * ----------------------------------------------------------------------
 
-* haus.array_study writes three files into the run folder: corner.spice
-* (the kit's models at tt with the run's passives, .temp and vdd),
-* clock.spice (fclk and vcm of the spec file) and cap_array.spice (the
+* haus.studies.array_study writes three files into the run folder:
+* corner.spice (the kit's models at tt with the run's passives, .temp and
+* vdd), clock.spice (fclk and vcm of the spec file) and cap_array.spice (the
 * netlist under test).
 .include corner.spice
 .include clock.spice
@@ -92,7 +92,7 @@ print haus_fclk haus_vcm
 
 * ----------------------------------------------------------------------
 * Each cycle: vin - vcm sampled in phase 2, leak and vout - vcm at the
-* end of phase 1, one line each, read by haus.array_study
+* end of phase 1, one line each, read by haus.studies.array_study
 * ----------------------------------------------------------------------
 
 let cycle = 0

@@ -5,9 +5,10 @@
 PYTHON        ?= python3
 DELAY_ELEMENT ?= build/delay_element
 DELAY_LIMITS  ?= signoff/membrane.limits.toml
-DELAY_INPUTS   = studies/delay_element/tb_delay.spice haus/delay_study.py haus/ngspice.py \
-                 haus/kit.py $(DELAY_LIMITS)
-DELAY_STUDY    = $(PYTHON) -m haus.delay_study --out $(DELAY_ELEMENT) --limits $(DELAY_LIMITS)
+DELAY_INPUTS   = studies/delay_element/tb_delay.spice haus/studies/delay_element.py \
+                 haus/ngspice.py haus/kit.py $(DELAY_LIMITS)
+DELAY_STUDY    = $(PYTHON) -m haus.studies.delay_element --out $(DELAY_ELEMENT) \
+                 --limits $(DELAY_LIMITS)
 
 .PHONY: delay-element
 

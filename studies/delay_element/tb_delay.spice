@@ -3,8 +3,8 @@
 * tb_delay.spice  Delay, levels and current of the delay elements
 * ----------------------------------------------------------------------
 
-* corner.spice is written into the run folder by haus.delay_study. It
-* holds the kit's models of the corner, .temp and .param vdd.
+* corner.spice is written into the run folder by haus.studies.delay_element.
+* It holds the kit's models of the corner, .temp and .param vdd.
 .include corner.spice
 
 * ----------------------------------------------------------------------
@@ -200,7 +200,7 @@ foreach node pair1 pair2 pair3 pair4 pair5 invd1 invd2 invd3 invd4 invd5 long1 l
 end
 
 * ----------------------------------------------------------------------
-* Results, one line each, read by haus.delay_study
+* Results, one line each, read by haus.studies.delay_element
 * ----------------------------------------------------------------------
 
 foreach chain pair invd long lload nor2 nor3 n2ld n3ld

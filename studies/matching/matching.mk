@@ -26,5 +26,5 @@ matching:
 	      ngspice -b tb_ratio.spice > ngspice.log 2>&1 ) || \
 	    { tail -n 20 $(MATCHING)/$$corner/ngspice.log; exit 1; }; \
 	done
-	$(PYTHON) -m haus.matching_study $(MATCHING)/unit.json --seed $(MATCHING_SEED) \
+	$(PYTHON) -m haus.studies.matching $(MATCHING)/unit.json --seed $(MATCHING_SEED) \
 	    --nominal $(MATCHING)/tt --mismatch $(MATCHING)/tt_mm

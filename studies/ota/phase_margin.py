@@ -21,7 +21,9 @@ import json
 import sys
 from pathlib import Path
 
-from haus import matching, ota, size, spec, strays
+from haus import spec
+from haus.predictions import extracted_wiring
+from haus.sizing import ota, size, unit_capacitor
 
 
 def judge(groups, tables, where, wiring):
@@ -46,12 +48,12 @@ def main(argv=None):
 
     loaded = spec.load(args.spec)
     chip = Path("build") / loaded.name
-    where = size.conditions(loaded, matching.size_unit(loaded))
+    where = size.conditions(loaded, unit_capacitor.size_unit(loaded))
     window, step, _ = size.timing(loaded)
     tables = size.load_tables(args.tables, list(where))
     rules = size.rules(loaded, window, step)
-    wiring = strays.load(chip / "first" / "extracted" / "ota.spice",
-                         chip / "extracted" / "cap_array.spice")
+    wiring = extracted_wiring.load(chip / "first" / "extracted" / "ota.spice",
+                                   chip / "extracted" / "cap_array.spice")
     closing = json.loads((chip / "sizing.json").read_text())["closing"]
     ratio = closing["ratio"]
 

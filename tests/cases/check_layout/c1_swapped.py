@@ -5,8 +5,8 @@
 #
 # Deliberate test bug for check-layout, never to be applied to the working
 # tree. tests/test_check_layout.py appends this file to a copy of
-# haus/cap_array.py, so the copy draws the first C1 at the place of the first
-# C and that C at the C1's place. The netlist and cap_array.json follow the
+# haus/layout/cap_array.py, so the copy draws the first C1 at the place of
+# the first C and that C at the C1's place. The netlist and cap_array.json follow the
 # swap, the placement of the unpatched package does not.
 
 _place_unswapped = place

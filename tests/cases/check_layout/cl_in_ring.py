@@ -5,9 +5,9 @@
 #
 # Deliberate test bug for check-layout, never to be applied to the working
 # tree. tests/test_check_layout.py appends this file to a copy of
-# haus/cap_array.py, so the copy exchanges the CL unit with the nearest ring
-# dummy. The top and bottom rows are left out because their edge channels
-# carry only the vss track.
+# haus/layout/cap_array.py, so the copy exchanges the CL unit with the
+# nearest ring dummy. The top and bottom rows are left out because their
+# edge channels carry only the vss track.
 
 _place_unmoved = place
 

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import math
 import re
 import shutil
 import sys
@@ -13,9 +12,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import array_model, kit, ngspice, spec
+from .. import kit, ngspice, spec
+from ..predictions import array_predict
+from .common import StudyError, finite_number
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "studies" / "array" / "tb_array.spice"
 
 PROCESS          = "tt"
@@ -34,10 +35,6 @@ HEADER = ("netlist", "cap", "figure", "predicted", "simulated", "deviation_pct",
 
 LINE   = re.compile(r"haus_(fclk|vcm) = (\S+)|haus_(vin|leak|x)_(\d+) = (\S+)")
 FAILED = re.compile(r"\bfailed!")
-
-
-class StudyError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -72,16 +69,6 @@ class Row:
 # ngspice log
 # ----------------------------------------------------------------------
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StudyError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise StudyError(f"{where}: value is {text}")
-    return value
-
-
 def read_log(text, fclk, vcm, where="ngspice.log"):
     """The record of one run, with its clock and vcm checked against the spec file's."""
     try:
@@ -106,7 +93,7 @@ def read_log(text, fclk, vcm, where="ngspice.log"):
             key, table, text_value = (match.group(3), int(match.group(4))), cycles, match.group(5)
         if key in table:
             raise StudyError(f"{here}: second {line.split()[0]} line")
-        table[key] = _number(text_value, here)
+        table[key] = finite_number(text_value, here)
 
     for name in ("fclk", "vcm"):
         if name not in single:
@@ -190,10 +177,10 @@ def run(loaded, netlists, out, cap_sets=kit.CAP_SETS, jobs=JOBS):
 
     predicted, work = {}, []
     for label, path in netlists.items():
-        array = array_model.read(path)
+        array = array_predict.read(path)
         for cap_set in cap_sets:
-            found = array_model.figures(array, cap_set)
-            array_model.check_spec(array, loaded, found)
+            found = array_predict.figures(array, cap_set)
+            array_predict.check_spec(array, loaded, found)
             predicted[label, cap_set] = found
             folder = stage(Path(out) / f"{label}_{cap_set}", path, cap_set, loaded)
             work.append(((label, cap_set), folder))
@@ -240,7 +227,7 @@ def table(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="haus.array_study",
+    parser = argparse.ArgumentParser(prog="haus.studies.array_study",
                                      description="the array in an ideal integrator against "
                                                  "the charge model")
     parser.add_argument("spec", help="spec file; gives fclk, vcm, the weight and the leak")
@@ -258,7 +245,7 @@ def main(argv=None):
         netlists = {"schematic": Path(args.schematic), "extracted": Path(args.extracted)}
         rows, times, _ = run(loaded, netlists, out, jobs=args.jobs)
         path = write_csv(out / "measured.csv", rows)
-    except (StudyError, array_model.ModelError, ngspice.SimulationError, kit.KitError,
+    except (StudyError, array_predict.ModelError, ngspice.SimulationError, kit.KitError,
             spec.SpecError, OSError) as error:
         print(f"array-study: {error}", file=sys.stderr)
         return 2

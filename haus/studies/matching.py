@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# matching_study.py  Ratio sigma against a mismatch run
+# matching.py  Matching study: ratio sigma against a mismatch run
 # ------------------------------------------------------------------
 
 import argparse
@@ -11,7 +11,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, matching
+from .. import kit
+from ..sizing import unit_capacitor
+from .common import StudyError
 
 SAMPLES   = 200
 TOLERANCE = 0.20       # of the prediction, as in the table of predictions
@@ -20,10 +22,6 @@ NOMINAL   = 1e-9       # relative error of C1/C allowed without mismatch
 HEADER = re.compile(r"(seed|threads) (\d+)")
 RATIO  = re.compile(r"ratio_(\d{3}) = (\S+)")
 ERROR  = re.compile(r"\berror\b", re.IGNORECASE)
-
-
-class StudyError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -151,7 +149,7 @@ def nominal_error(ratios, expected):
 
 def study(unit_path, nominal_folder, mismatch_folder, seed):
     width, length, numerator, denominator = read_unit(unit_path)
-    predicted = matching.ratio_sigma(kit.mim("nom"), width, length, numerator, denominator)
+    predicted = unit_capacitor.ratio_sigma(kit.mim("nom"), width, length, numerator, denominator)
 
     nominal = read_run(nominal_folder, seed)
     error = nominal_error(nominal.ratios, numerator / denominator)
@@ -184,7 +182,7 @@ def table(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="haus.matching_study",
+    parser = argparse.ArgumentParser(prog="haus.studies.matching",
                                      description="ratio sigma of haus against ngspice mismatch")
     parser.add_argument("unit", help="output of python3 -m haus unit")
     parser.add_argument("--seed", type=int, required=True, help="seed given to ngspice")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# array_model.py  Weight and leak decay of the wired array
+# array_predict.py  Weight and leak decay of the wired array
 # ----------------------------------------------------------------------
 
 import argparse
@@ -12,9 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spec, strays
+from .. import kit, spec
+from . import extracted_wiring
 
-PINS  = strays.ARRAY_PINS
+PINS  = extracted_wiring.ARRAY_PINS
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # unit kinds by (top, bottom)
@@ -152,8 +153,8 @@ def read(path):
     if not path.is_file():
         raise ModelError(f"{path}: cap_array netlist missing")
     try:
-        wiring = strays.read(path, "cap_array", PINS)
-    except strays.StrayError as error:
+        wiring = extracted_wiring.read(path, "cap_array", PINS)
+    except extracted_wiring.StrayError as error:
         raise ModelError(str(error)) from None
 
     units = []

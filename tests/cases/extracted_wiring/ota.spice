@@ -1,4 +1,5 @@
-* test input of haus.strays, written for tests/test_strays.py: an extracted OTA in
+* test input of haus.predictions.extracted_wiring, written for
+* tests/test_extracted_wiring.py: an extracted OTA in
 * signoff's form, two devices and four wiring capacitors
 .subckt ota vdd vss ibias inp inn out
 X0 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.5 as=0.3 ps=2.5 w=2.19 l=0.5

@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,13 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, ngspice, ota_bench, spec
-from .ota_bench import (BenchError, corner_param, expected_rows, limits_path, read_table,
-                        select_corners, strip_subckt, timed)
-
-ROOT     = Path(__file__).resolve().parents[1]
-BENCHES  = ROOT / "benches"
-XSCHEM   = ROOT / "xschem"
+from .. import netlist, ngspice, spec
+from . import common
+from .common import (XSCHEM, BenchError, corner_param, crossings, limits_path, ns, read_table,
+                     run_rows, select_corners, strip_subckt, timed, us, write_measured)
 
 CELL     = "nonoverlap_clock"
 PORTS    = ("vdd", "vss", "clk", "rst", "leak_en", "phi1", "phi1_b", "phi1e", "phi1e_b",
@@ -38,28 +34,6 @@ GAP_COLUMNS = ("time",) + tuple(f"v({net})" for net in GAP_NETS + ("reset",))
 CYCLES      = 5        # whole cycles measured after the reset release
 
 UNITS = {"clock.gap_min_ns": "ns", "clock.gap_max_ns": "ns"}
-
-
-def us(seconds):
-    return f"{seconds * 1e6:.4f} us"
-
-
-def ns(seconds):
-    return f"{seconds * 1e9:.3f} ns"
-
-
-# ----------------------------------------------------------------------
-# Crossings
-# ----------------------------------------------------------------------
-
-def crossings(times, values, level):
-    """(time, rising) of every crossing of level, linearly interpolated."""
-    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
-    above = values > level
-    found = np.nonzero(above[:-1] != above[1:])[0]
-    fraction = (level - values[found]) / (values[found + 1] - values[found])
-    at = times[found] + fraction * (times[found + 1] - times[found])
-    return [(float(t), bool(above[k + 1])) for t, k in zip(at, found)]
 
 
 # ----------------------------------------------------------------------
@@ -236,14 +210,6 @@ def measure_gaps(times, nets, vdd, period, cycles=CYCLES):
     return GapResult(tuple(gaps))
 
 
-def run_rows(folder, log_text, key):
-    """Row count that a finished run echoed for its data file."""
-    where = Path(folder) / "ngspice.log"
-    if ngspice.END not in log_text:
-        raise BenchError(f"{where}: no '{ngspice.END}' line, the run stopped early")
-    return expected_rows(log_text, key, where)
-
-
 def read_gaps(folder, log_text, vdd, period, cycles=CYCLES):
     folder = Path(folder)
     rows = run_rows(folder, log_text, "gap")
@@ -313,14 +279,8 @@ def testbench(name, folder, schematics=XSCHEM):
 
 def stage(folder, corner, name, deck, noc, data):
     """Fills a run folder with the files that the testbench includes."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / data).unlink(missing_ok=True)
     check_dut(noc)
-    (folder / "corner.spice").write_text(corner.header())
-    shutil.copyfile(noc, folder / DUT_FILE)
-    shutil.copyfile(BENCHES / f"{name}.control", folder / f"{name}.control")
-    return deck, folder, f"{name}.spice"
+    return common.stage(folder, corner, name, deck, {DUT_FILE: noc}, stale=(data,))
 
 
 # ----------------------------------------------------------------------
@@ -369,10 +329,6 @@ def misses(rows, limits):
     return found
 
 
-def write_measured(path, rows):
-    return ota_bench.write_measured(path, rows, UNITS)
-
-
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
@@ -394,7 +350,7 @@ def main(argv=None):
         limits = limits_path(loaded)
         corners = select_corners(limits, args.corners)
         rows, times = run_gaps(corners, Path(args.noc), Path(args.out), args.jobs)
-        path = write_measured(Path(args.out) / "measured.csv", rows)
+        path = write_measured(Path(args.out) / "measured.csv", rows, UNITS)
         found = misses(rows, gap_limits(ngspice.read_limits(limits)))
     except (BenchError, ngspice.SimulationError, netlist.NetlistError, spec.SpecError) as error:
         print(f"clock-bench: {error}", file=sys.stderr)

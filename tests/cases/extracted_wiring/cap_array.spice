@@ -1,4 +1,5 @@
-* test input of haus.strays, written for tests/test_strays.py: an extracted array in
+* test input of haus.predictions.extracted_wiring, written for
+* tests/test_extracted_wiring.py: an extracted array in
 * signoff's form, one unit and four wiring capacitors
 .subckt cap_array vg vout a b l vcm vss
 X0 vg vout sky130_fd_pr__cap_mim_m3_1 l=4.35 w=4.35

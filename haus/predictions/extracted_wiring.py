@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# strays.py  Wiring capacitances of extracted netlists, on the OTA's nodes
+# extracted_wiring.py  Wiring capacitances of extracted netlists
 # ----------------------------------------------------------------------
 #
 # signoff extract writes each cell flat, with the schematic's net names and

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_delay_study.py  Delay elements, stage count, gap and choice
+# test_delay_element.py  Delay elements, stage count, gap and choice
 # ----------------------------------------------------------------------
 
 import re
@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from haus import delay_study, ngspice
-from haus.delay_study import BY_NAME, Limits, Row, StudyError
+from haus import ngspice
+from haus.studies import delay_element
+from haus.studies.delay_element import BY_NAME, Limits, Row, StudyError
 
 ROOT    = Path(__file__).resolve().parents[1]
-CASES   = ROOT / "tests" / "cases" / "delay_study"
+CASES   = ROOT / "tests" / "cases" / "delay_element"
 LIMITS  = ROOT / "signoff" / "membrane.limits.toml"
 CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 TT      = ngspice.Corner("tt", "tt", 1.8, 27)
@@ -35,7 +36,7 @@ def table(rises, nor3=0.5, current=0.1, part="long_inverter", falls=None, curren
 
 
 def assess(rises, part="long_inverter", **options):
-    return delay_study.assess(BY_NAME[part], table(rises, part=part, **options), CORNERS, WINDOW)
+    return delay_element.assess(BY_NAME[part], table(rises, part=part, **options), CORNERS, WINDOW)
 
 
 # ----------------------------------------------------------------------
@@ -43,7 +44,7 @@ def assess(rises, part="long_inverter", **options):
 # ----------------------------------------------------------------------
 
 def test_corners_are_the_lock_then_the_crossings():
-    corners = delay_study.corners(LIMITS)
+    corners = delay_element.corners(LIMITS)
     assert [corner.name for corner in corners] == CORNERS
     cold, hot = corners[3], corners[4]
     assert (cold.process, cold.vdd, cold.temp, cold.passives) == ("ss", 1.71, -40, "nom")
@@ -51,12 +52,12 @@ def test_corners_are_the_lock_then_the_crossings():
 
 
 def test_gap_rows_of_the_lock():
-    assert delay_study.gap_limits(LIMITS) == WINDOW
+    assert delay_element.gap_limits(LIMITS) == WINDOW
 
 
 def test_limits_without_gap_max_fail():
     with pytest.raises(StudyError, match="gap_max"):
-        delay_study.gap_limits(CASES / "limits_no_gap.toml")
+        delay_element.gap_limits(CASES / "limits_no_gap.toml")
 
 
 # ----------------------------------------------------------------------
@@ -64,7 +65,7 @@ def test_limits_without_gap_max_fail():
 # ----------------------------------------------------------------------
 
 def test_log_of_a_run():
-    rows = {row.part: row for row in delay_study.read_log((CASES / "tt.log").read_text(), TT)}
+    rows = {row.part: row for row in delay_element.read_log((CASES / "tt.log").read_text(), TT)}
     assert list(rows) == list(BY_NAME)
     assert rows["long_inverter"].rise_ns == pytest.approx(2.23483)
     assert rows["long_inverter"].current_ua == pytest.approx(0.356772 / 5)
@@ -82,7 +83,7 @@ def test_log_of_a_run():
 def test_log_of_another_supply_fails():
     corner = ngspice.Corner("ss", "ss", 1.71, 85)
     with pytest.raises(StudyError, match="vdd is 1.8 V, corner ss has 1.71 V"):
-        delay_study.read_log((CASES / "tt.log").read_text(), corner)
+        delay_element.read_log((CASES / "tt.log").read_text(), corner)
 
 
 @pytest.mark.parametrize("name, words", [
@@ -95,7 +96,7 @@ def test_log_of_another_supply_fails():
 ])
 def test_bad_logs_fail(name, words):
     with pytest.raises(StudyError, match=re.escape(words)):
-        delay_study.read_log((CASES / name).read_text(), TT, name)
+        delay_element.read_log((CASES / name).read_text(), TT, name)
 
 
 # ----------------------------------------------------------------------
@@ -103,11 +104,11 @@ def test_bad_logs_fail(name, words):
 # ----------------------------------------------------------------------
 
 def test_table_reads_back(tmp_path):
-    found = delay_study.read_csv(CASES / "delays.csv", CORNERS)
+    found = delay_element.read_csv(CASES / "delays.csv", CORNERS)
     assert len(found) == 40
     assert found[("long_inverter", "ss_cold")].rise_ns == pytest.approx(2.58265)
-    path = delay_study.write_csv(tmp_path / "delays.csv", list(found.values()))
-    assert delay_study.read_csv(path, CORNERS) == found
+    path = delay_element.write_csv(tmp_path / "delays.csv", list(found.values()))
+    assert delay_element.read_csv(path, CORNERS) == found
 
 
 @pytest.mark.parametrize("name, words", [
@@ -120,12 +121,12 @@ def test_table_reads_back(tmp_path):
 ])
 def test_bad_tables_fail(name, words):
     with pytest.raises(StudyError, match=re.escape(words)):
-        delay_study.read_csv(CASES / name, CORNERS)
+        delay_element.read_csv(CASES / name, CORNERS)
 
 
 def test_table_without_a_crossing_fails():
     with pytest.raises(StudyError, match="no corner 'ff_hot'"):
-        delay_study.read_csv(CASES / "delays.csv", CORNERS[:4])
+        delay_element.read_csv(CASES / "delays.csv", CORNERS[:4])
 
 
 # ----------------------------------------------------------------------
@@ -142,23 +143,23 @@ def test_table_without_a_crossing_fails():
 ])
 def test_stage_count_nearest_the_target(rise, stages):
     row = Row("long_inverter", "tt", rise, rise, 1.8, 0.0, 0.1)
-    assert delay_study.stage_count(BY_NAME["long_inverter"], row, 0.5) == stages
+    assert delay_element.stage_count(BY_NAME["long_inverter"], row, 0.5) == stages
 
 
 def test_stage_count_takes_fewer_on_a_tie():
     # 2 and 3 elements give 4.5 ns and 5.5 ns
     row = Row("long_inverter", "tt", 2.0, 2.0, 1.8, 0.0, 0.1)
-    assert delay_study.stage_count(BY_NAME["long_inverter"], row, 0.5) == 2
+    assert delay_element.stage_count(BY_NAME["long_inverter"], row, 0.5) == 2
 
 
 def test_inverting_element_is_counted_in_pairs():
     # a pair of elements takes 0.4 + 0.8 ns, so 8 elements give 5.3 ns
     row = Row("inverted_inverter", "tt", 0.4, 0.8, 1.3, 0.4, 0.5)
     part = BY_NAME["inverted_inverter"]
-    assert delay_study.stage_count(part, row, 0.5) == 8
-    assert delay_study.path_delay(part, 8, row) == pytest.approx(4.8)
+    assert delay_element.stage_count(part, row, 0.5) == 8
+    assert delay_element.path_delay(part, 8, row) == pytest.approx(4.8)
 
-    entry = delay_study.assess(part, table([0.4] * 5, part="inverted_inverter",
+    entry = delay_element.assess(part, table([0.4] * 5, part="inverted_inverter",
                                            falls=[0.8] * 5), CORNERS, WINDOW)
     assert (entry.stages, entry.step, entry.elements) == (8, 2, 20)
     assert (entry.transistors, entry.capacitors) == (80, 0)
@@ -226,7 +227,7 @@ def test_chain_current_is_the_greatest_over_the_corners(currents, greatest):
 # ----------------------------------------------------------------------
 
 def entry(part, current, holds=True):
-    return delay_study.Assessment(part, 2, 1, {}, ("tt", 5.0), ("tt", 5.0), 3.0, 10.0, holds,
+    return delay_element.Assessment(part, 2, 1, {}, ("tt", 5.0), ("tt", 5.0), 3.0, 10.0, holds,
                                   6, 24, 0, {}, current)
 
 
@@ -234,11 +235,11 @@ def entry(part, current, holds=True):
 def test_choice_is_the_least_current_that_holds(order):
     entries = [entry("inverter_pair", 2.0), entry("long_inverter", 0.5),
                entry("inverted_inverter", 0.1, holds=False)]
-    assert delay_study.choose([entries[index] for index in order]).part == "long_inverter"
+    assert delay_element.choose([entries[index] for index in order]).part == "long_inverter"
 
 
 def test_no_choice_when_none_holds():
-    assert delay_study.choose([entry("inverter_pair", 2.0, holds=False)]) is None
+    assert delay_element.choose([entry("inverter_pair", 2.0, holds=False)]) is None
 
 
 # ----------------------------------------------------------------------
@@ -246,7 +247,7 @@ def test_no_choice_when_none_holds():
 # ----------------------------------------------------------------------
 
 def test_command_on_the_run_table(tmp_path, capsys):
-    status = delay_study.main(["--out", str(tmp_path), "--csv", str(CASES / "delays.csv")])
+    status = delay_element.main(["--out", str(tmp_path), "--csv", str(CASES / "delays.csv")])
     output = capsys.readouterr().out
     assert status == 0
     choice = (tmp_path / "choice.txt").read_text()
@@ -264,7 +265,7 @@ def test_command_on_the_run_table(tmp_path, capsys):
 ])
 def test_command_fails_on_bad_input(tmp_path, capsys, arguments, words):
     (tmp_path / "choice.txt").write_text("stale\n")
-    assert delay_study.main(["--out", str(tmp_path)] + arguments) == 2
+    assert delay_element.main(["--out", str(tmp_path)] + arguments) == 2
     assert words in capsys.readouterr().err
     assert not (tmp_path / "choice.txt").exists()
 
@@ -274,7 +275,7 @@ def test_command_fails_on_bad_input(tmp_path, capsys, arguments, words):
 # ----------------------------------------------------------------------
 
 def test_testbench_deck():
-    text = delay_study.DECK.read_text()
+    text = delay_element.DECK.read_text()
     assert text.startswith("* tb_delay: ")
     assert "echo haus: end" in text
     transients = [line.split() for line in text.splitlines() if line.startswith("tran ")]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# delay_study.py  Delay elements of the non-overlapping clock generator
+# delay_element.py  Delay-element study of the clock generator
 # ----------------------------------------------------------------------
 
 import argparse
@@ -12,9 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, ngspice
+from .. import kit, ngspice
+from .common import StudyError, finite_number
 
-ROOT   = Path(__file__).resolve().parents[1]
+ROOT   = Path(__file__).resolve().parents[2]
 DECK   = ROOT / "studies" / "delay_element" / "tb_delay.spice"
 LIMITS = ROOT / "signoff" / "membrane.limits.toml"
 
@@ -26,10 +27,6 @@ VDD_TOL   = 1e-6       # V, supply echoed by the run against the corner's
 
 LINE  = re.compile(r"haus: (\w+) (\w+) (\S+)")
 VDD   = re.compile(r"haus: vdd (\S+)")
-
-
-class StudyError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -126,16 +123,6 @@ def gap_limits(limits_path=LIMITS):
 # ngspice log
 # ----------------------------------------------------------------------
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StudyError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise StudyError(f"{where}: value is {text}")
-    return value
-
-
 def read_log(text, corner, where="ngspice.log"):
     """Rows of every part from the log of one corner's run."""
     try:
@@ -154,7 +141,7 @@ def read_log(text, corner, where="ngspice.log"):
         if match:
             if vdd is not None:
                 raise StudyError(f"{here}: second vdd line")
-            vdd = _number(match.group(1), here)
+            vdd = finite_number(match.group(1), here)
             continue
         match = LINE.fullmatch(line)
         if not match or match.group(1) not in labels:
@@ -162,7 +149,7 @@ def read_log(text, corner, where="ngspice.log"):
         key = match.group(1), match.group(2)
         if key in values:
             raise StudyError(f"{here}: second {' '.join(key)} line")
-        values[key] = _number(match.group(3), here)
+        values[key] = finite_number(match.group(3), here)
 
     if vdd is None:
         raise StudyError(f"{where}: no vdd line")
@@ -237,7 +224,7 @@ def read_csv(path, corner_names):
             raise StudyError(f"{where}: no corner {corner!r}")
         if (part, corner) in table:
             raise StudyError(f"{where}: second row of {part} at {corner}")
-        numbers = [_number(text, where) for text in fields[2:]]
+        numbers = [finite_number(text, where) for text in fields[2:]]
         if numbers[0] <= 0 or numbers[1] <= 0 or numbers[4] <= 0:
             raise StudyError(f"{where}: delay or current of {part} is not positive")
         table[(part, corner)] = Row(part, corner, *numbers)
@@ -372,7 +359,7 @@ def gap_table(assessments, corner_names, limits, chosen):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="haus.delay_study",
+    parser = argparse.ArgumentParser(prog="haus.studies.delay_element",
                                      description="delay elements of the non-overlapping clock")
     parser.add_argument("--out", required=True, help="folder of the runs, delays.csv and "
                                                      "choice.txt")

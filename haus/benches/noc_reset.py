@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# reset_check.py  Reset and leak gating of the clock generator
+# noc_reset.py  Reset and leak gating of the clock generator
 # ----------------------------------------------------------------------
 
 import argparse
@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, ngspice, spec
-from .clock_bench import (corner_param, crossings, limits_path, ns, run_rows, select_corners,
-                          stage, testbench, timed, us)
-from .ota_bench import BenchError, read_table
+from .. import netlist, ngspice, spec
+from .clock_bench import stage, testbench
+from .common import (BenchError, corner_param, crossings, limits_path, ns, read_table, run_rows,
+                     select_corners, timed, us)
 
 RESET_BENCH   = "tb_noc_reset"
 RESET_DATA    = "tb_noc_reset.txt"

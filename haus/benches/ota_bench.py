@@ -3,24 +3,21 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import os
 import re
-import shutil
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import netlist, ngspice, ota, spec
-
-ROOT     = Path(__file__).resolve().parents[1]
-BENCHES  = ROOT / "benches"
-XSCHEM   = ROOT / "xschem"
+from .. import netlist, ngspice, spec
+from ..sizing import ota
+from . import common
+from .common import (ROOT, XSCHEM, BenchError, corner_param, expected_rows, limits_path,
+                     read_table, select_corners, strip_subckt, timed, write_measured)
 
 GAIN_MIN_DB = 60.0     # dB, default of ota.gain_min_db
 BENCH_NAMES = ("tb_ota_dc", "tb_ota_loop")
@@ -41,12 +38,7 @@ CURRENT_COLUMNS = ("frequency", "i(vinj1)", "i(vinj1)", "i(vprobe1)", "i(vprobe1
 UNITS = {figure: unit for figure, unit in ota.UNITS.items()
          if not figure.endswith("settling_pct")}
 
-ROWS = re.compile(r"^haus: (\w+) rows (\d+)\s*$", re.M)
 OP   = re.compile(r"^haus: op (out[12]) (\S+)\s*$", re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -68,52 +60,6 @@ class Netlists:
     ota: Path
     cap_array: Path
     params: Path
-
-
-# ----------------------------------------------------------------------
-# Data files
-# ----------------------------------------------------------------------
-
-def expected_rows(log_text, key, where="ngspice.log"):
-    """Row count that the control script echoed for one data file."""
-    counts = [int(match.group(2)) for match in ROWS.finditer(log_text) if match.group(1) == key]
-    if len(counts) != 1:
-        raise BenchError(f"{where}: {len(counts)} 'haus: {key} rows' lines, expected one")
-    return counts[0]
-
-
-def read_table(path, columns, rows):
-    """A wrdata file as an array, with its header, shape and numbers checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: data file missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise BenchError(f"{path}: data file is empty")
-    header = tuple(lines[0].split())
-    if header != tuple(columns):
-        raise BenchError(f"{path}: columns {' '.join(header)!r}, expected {' '.join(columns)!r}")
-
-    data = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(columns):
-            raise BenchError(f"{path}:{number}: {len(words)} fields, expected {len(columns)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: cannot parse {line.strip()[:80]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: value not finite in {line.strip()[:80]!r}")
-        data.append(values)
-    if len(data) != rows:
-        raise BenchError(f"{path}: {len(data)} rows, the run wrote {rows}")
-    if rows < 3:
-        raise BenchError(f"{path}: {rows} rows are too few to measure")
-    table = np.array(data)
-    if not np.all(np.diff(table[:, 0]) > 0):
-        raise BenchError(f"{path}: the sweep column does not rise strictly")
-    return table
 
 
 # ----------------------------------------------------------------------
@@ -304,27 +250,6 @@ def read_loop(folder, log_text, vout_min, vout_max):
 # Testbench netlists and run folders
 # ----------------------------------------------------------------------
 
-def strip_subckt(text, name):
-    """The netlist without the .subckt block that xschem wrote for name."""
-    lines = text.splitlines()
-    heads = [index for index, line in enumerate(lines)
-             if line.lower().startswith(".subckt ") and line.split()[1].lower() == name]
-    if len(heads) > 1:
-        raise BenchError(f"testbench netlist: {len(heads)} .subckt {name} blocks")
-    if not heads:
-        return text
-    first = heads[0]
-    last = next((index for index in range(first, len(lines))
-                 if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"), None)
-    if last is None:
-        raise BenchError(f"testbench netlist: .subckt {name} has no .ends")
-    while first > 0 and (lines[first - 1].startswith("* expanding")
-                         or lines[first - 1].startswith("** sym_path:")
-                         or lines[first - 1].startswith("** sch_path:")):
-        first -= 1
-    return "\n".join(lines[:first] + lines[last + 1:]) + "\n"
-
-
 def testbench(name, folder):
     """Netlists xschem/NAME.sch into folder for the run folders to include.
 
@@ -343,56 +268,12 @@ def testbench(name, folder):
     return text
 
 
-def _copy(source, target):
-    source = Path(source)
-    if not source.is_file():
-        raise BenchError(f"{source}: netlist missing")
-    shutil.copyfile(source, target)
-
-
 def stage(folder, corner, name, deck, netlists):
     """Fills a run folder with the files that the testbench netlist includes."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in (DC_DATA, LOOP_VOLTAGE, LOOP_CURRENT):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "corner.spice").write_text(corner.header())
-    _copy(netlists.params, folder / "membrane.param")
-    _copy(netlists.ota, folder / "ota.spice")
-    _copy(netlists.cap_array, folder / "cap_array.spice")
-    _copy(BENCHES / f"{name}.control", folder / f"{name}.control")
-    return deck, folder, f"{name}.spice"
-
-
-def timed(job):
-    deck, folder, name = job
-    start = time.monotonic()
-    log = ngspice.run(deck, folder, name)
-    return log, time.monotonic() - start
-
-
-def corner_param(corner, name):
-    values = dict(corner.params)
-    if name not in values:
-        raise BenchError(f"corner {corner.name}: no parameter {name}")
-    return float(values[name])
-
-
-def select_corners(limits, wanted=None):
-    """The corners of a limits file, or those named in a comma-separated list."""
-    corners = ngspice.corners_of(limits)
-    if not wanted:
-        return corners
-    names = wanted.split(",")
-    unknown = [name for name in names if name not in {corner.name for corner in corners}]
-    if unknown:
-        raise BenchError(f"{limits}: no corner {unknown[0]}")
-    return [corner for corner in corners if corner.name in names]
-
-
-def limits_path(loaded):
-    limits = Path(loaded["design.limits"])
-    return limits if limits.is_absolute() else ROOT / limits
+    return common.stage(folder, corner, name, deck,
+                        {"membrane.param": netlists.params, "ota.spice": netlists.ota,
+                         "cap_array.spice": netlists.cap_array},
+                        stale=(DC_DATA, LOOP_VOLTAGE, LOOP_CURRENT))
 
 
 # ----------------------------------------------------------------------
@@ -455,19 +336,6 @@ def gain_misses(rows, gain_min_db):
             if not (math.isfinite(value) and value >= gain_min_db)]
 
 
-def write_measured(path, rows, units=None):
-    """measured.csv of (figure, corner, value) rows, each in its unit of units."""
-    units = UNITS if units is None else units
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["figure", "corner", "value", "unit"])
-        for figure, corner, value in rows:
-            writer.writerow([figure, corner, f"{value:.6g}", units[figure]])
-    return path
-
-
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
@@ -508,7 +376,7 @@ def main(argv=None):
 
         rows, times = run_benches(corners, netlists, out, loaded["output.vout_min"],
                                   loaded["output.vout_max"], gain_min_db, benches, args.jobs)
-        path = write_measured(out / "measured.csv", rows)
+        path = write_measured(out / "measured.csv", rows, UNITS)
     except (BenchError, ngspice.SimulationError, netlist.NetlistError, spec.SpecError) as error:
         print(f"ota-bench: {error}", file=sys.stderr)
         return 2

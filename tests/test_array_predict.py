@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_array_model.py  Charge model of the array and the array study
+# test_array_predict.py  Charge model of the array and the array study
 # ----------------------------------------------------------------------
 
 import csv
@@ -9,11 +9,13 @@ from pathlib import Path
 import pytest
 
 from command import haus, refused
-from haus import array_model, array_study, kit, spec
-from haus.array_study import Record, Row, StudyError
+from haus import kit, spec
+from haus.predictions import array_predict
+from haus.studies import array_study
+from haus.studies.array_study import Record, Row, StudyError
 
 ROOT   = Path(__file__).resolve().parents[1]
-CASES  = ROOT / "tests" / "cases" / "array_model"
+CASES  = ROOT / "tests" / "cases" / "array_predict"
 SPEC   = ROOT / "specs" / "membrane.toml"
 PLAIN  = CASES / "plain.spice"
 SIDE   = 4.35              # um, the units of the cases
@@ -24,7 +26,7 @@ VCM    = 0.9
 def wired(**couplings):
     """The plain case with couplings given as net_net=F."""
     pairs = {tuple(sorted(name.split("_"))): value for name, value in couplings.items()}
-    return dataclasses.replace(array_model.read(PLAIN), couplings=pairs)
+    return dataclasses.replace(array_predict.read(PLAIN), couplings=pairs)
 
 
 def with_lines(tmp_path, *lines):
@@ -44,7 +46,7 @@ def unit(cap_set="nom"):
 
 @pytest.mark.parametrize("cap_set", kit.CAP_SETS)
 def test_no_wiring_gives_the_unit_ratios_exactly(cap_set):
-    found = array_model.figures(array_model.read(PLAIN), cap_set)
+    found = array_predict.figures(array_predict.read(PLAIN), cap_set)
     assert found.c == pytest.approx(8 * unit(cap_set), rel=1e-12)
     assert found.weight == found.c1 / found.c == 0.125
     assert found.decay == found.cl / found.c == 0.125
@@ -54,7 +56,7 @@ def test_no_wiring_gives_the_unit_ratios_exactly(cap_set):
 
 def test_b_vout_sits_across_c_in_phase_2():
     c, c1, cbo = 8 * unit(), unit(), 0.5e-15
-    found = array_model.figures(wired(b_vout=cbo))
+    found = array_predict.figures(wired(b_vout=cbo))
     assert found.weight == pytest.approx(c1 / (c + cbo), rel=1e-9)
 
     # first order: the weight falls by cbo/C
@@ -64,7 +66,7 @@ def test_b_vout_sits_across_c_in_phase_2():
 
 def test_l_vss_adds_to_cl_and_leaves_the_weight():
     c, cl, cls = 8 * unit(), unit(), 2e-15
-    found = array_model.figures(wired(l_vss=cls))
+    found = array_predict.figures(wired(l_vss=cls))
     assert found.decay == pytest.approx((cl + cls) / c, rel=1e-9)
     assert found.decay_shift_pct == pytest.approx(cls / cl * 100, rel=1e-9)
     assert found.weight == pytest.approx(0.125, rel=1e-12)
@@ -72,18 +74,18 @@ def test_l_vss_adds_to_cl_and_leaves_the_weight():
 
 def test_l_vg_adds_to_cl_and_to_c_in_phase_1():
     c, cl, clg = 8 * unit(), unit(), 2e-15
-    found = array_model.figures(wired(l_vg=clg))
+    found = array_predict.figures(wired(l_vg=clg))
     assert found.decay == pytest.approx((cl + clg) / (c + clg), rel=1e-9)
 
 
 def test_a_vg_cancels_at_the_end_of_phase_1():
-    found = array_model.figures(wired(a_vg=5e-15))
+    found = array_predict.figures(wired(a_vg=5e-15))
     assert found.weight == pytest.approx(0.125, rel=1e-12)
     assert found.decay == pytest.approx(0.125, rel=1e-12)
 
 
 def test_b_l_leaves_the_decay():
-    found = array_model.figures(wired(b_l=5e-15))
+    found = array_predict.figures(wired(b_l=5e-15))
     assert found.decay == pytest.approx(0.125, rel=1e-12)
 
 
@@ -93,11 +95,11 @@ def test_b_l_leaves_the_decay():
 
 def weight_edge():
     c = 8 * unit("low")
-    return array_model.WEIGHT_SHIFT_MAX * c / (1 - array_model.WEIGHT_SHIFT_MAX)
+    return array_predict.WEIGHT_SHIFT_MAX * c / (1 - array_predict.WEIGHT_SHIFT_MAX)
 
 
 def decay_edge():
-    return array_model.DECAY_SHIFT_MAX * unit("low")
+    return array_predict.DECAY_SHIFT_MAX * unit("low")
 
 
 @pytest.mark.parametrize("line, factor, status", [
@@ -109,7 +111,7 @@ def decay_edge():
 def test_targets(tmp_path, capsys, line, factor, status):
     edge = weight_edge() if "vout" in line else decay_edge()
     path = with_lines(tmp_path, line.format(factor * edge))
-    assert array_model.main([str(SPEC), "--array", str(path)]) == status
+    assert array_predict.main([str(SPEC), "--array", str(path)]) == status
     errors = capsys.readouterr().err
     if status:
         assert "at low" in errors and "at nom" not in errors
@@ -126,13 +128,13 @@ def test_targets(tmp_path, capsys, line, factor, status):
     ("shares_second", ("b", "vout"), ("l", "vss")),
 ])
 def test_largest_share(capsys, case, weight, decay):
-    found = array_model.figures(array_model.read(CASES / f"{case}.spice"))
-    assert array_model.largest(found.weight_shares)[0][0] == weight
-    assert array_model.largest(found.decay_shares)[0][0] == decay
-    sizes = [abs(value) for _, value in array_model.largest(found.weight_shares)]
+    found = array_predict.figures(array_predict.read(CASES / f"{case}.spice"))
+    assert array_predict.largest(found.weight_shares)[0][0] == weight
+    assert array_predict.largest(found.decay_shares)[0][0] == decay
+    sizes = [abs(value) for _, value in array_predict.largest(found.weight_shares)]
     assert sizes == sorted(sizes, reverse=True)
 
-    assert array_model.main([str(SPEC), "--array", str(CASES / f"{case}.spice")]) == 1
+    assert array_predict.main([str(SPEC), "--array", str(CASES / f"{case}.spice")]) == 1
     report = capsys.readouterr().out.splitlines()
     first = report[report.index(next(line for line in report if "largest shares" in line)) + 2]
     assert first.split()[:2] == ["nom", "-".join(weight)]
@@ -141,10 +143,10 @@ def test_largest_share(capsys, case, weight, decay):
 
 def test_csv_of_the_figures(tmp_path):
     out = tmp_path / "predicted.csv"
-    assert array_model.main([str(SPEC), "--array", str(CASES / "shares_second.spice"),
+    assert array_predict.main([str(SPEC), "--array", str(CASES / "shares_second.spice"),
                              "--out", str(out)]) == 1
     rows = list(csv.reader(out.read_text().splitlines()))
-    assert tuple(rows[0]) == array_model.HEADER
+    assert tuple(rows[0]) == array_predict.HEADER
     values = {(row[0], row[1], row[2]): float(row[3]) for row in rows[1:]}
     assert values["weight", "nom", "none"] == 0.125
     assert values["weight_share", "low", "b-vout"] < values["weight_share", "nom", "b-vout"] < 0
@@ -176,8 +178,8 @@ def test_units_of_another_spec_are_refused():
 
 def test_device_that_is_not_a_mim_unit(tmp_path):
     path = with_lines(tmp_path, "Xr vg vout sky130_fd_pr__res_generic_m3 w=1 l=1")
-    with pytest.raises(array_model.ModelError, match="is not a sky130_fd_pr__cap_mim_m3_1"):
-        array_model.read(path)
+    with pytest.raises(array_predict.ModelError, match="is not a sky130_fd_pr__cap_mim_m3_1"):
+        array_predict.read(path)
 
 
 # ----------------------------------------------------------------------

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cap_array, matching
+from ..sizing import unit_capacitor
+from . import cap_array
 
 CAPM       = (89, 44)
 TAP        = (65, 44)
@@ -56,7 +57,7 @@ def check(gds, spec):
         return [f"{gds}: no capm ({CAPM[0]}/{CAPM[1]}) shapes under {top.name}"]
 
     # expected grid, from the spec alone
-    unit = matching.size_unit(spec)
+    unit = unit_capacitor.size_unit(spec)
     placement = cap_array.place(unit.counts, unit.width, unit.length)
 
     problems, units = _grid(capm, layout.dbu, placement)

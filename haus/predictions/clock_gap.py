@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# clock.py  Gap of the clock generator from the element delays
+# clock_gap.py  Gap of the clock generator from the element delays
 # ----------------------------------------------------------------------
 
 import csv

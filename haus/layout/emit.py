@@ -5,7 +5,8 @@
 import json
 from pathlib import Path
 
-from . import cap_array, matching
+from ..sizing import unit_capacitor
+from . import cap_array
 
 
 def unit_report(spec, unit):
@@ -24,12 +25,12 @@ def unit_report(spec, unit):
 
 def plan(spec):
     """Unit, placement and drawing of the array, refused over the area budget."""
-    unit = matching.size_unit(spec)
+    unit = unit_capacitor.size_unit(spec)
     placement = cap_array.place(unit.counts, unit.width, unit.length)
     drawing = cap_array.draw(placement)
     taken = cap_array.area(drawing)
     if taken > spec["budget.area"]:
-        raise matching.SizingError(
+        raise unit_capacitor.SizingError(
             f"{spec.path}: budget.area: the cap_array alone takes {taken:,.0f} um2 ({placement.rows} x "
             f"{placement.cols} places of {unit.width:g} x {unit.length:g} um units set by "
             f"{unit.set_by}), over the {spec['budget.area']:,.0f} um2 of the budget")

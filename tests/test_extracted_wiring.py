@@ -1,18 +1,18 @@
 # ----------------------------------------------------------------------
-# test_strays.py  Wiring of extracted netlists on the network's nodes
+# test_extracted_wiring.py  Wiring of extracted netlists on the network's nodes
 # ----------------------------------------------------------------------
 
 from pathlib import Path
 
 import pytest
 
-from haus import strays
+from haus.predictions import extracted_wiring
 
-CASES = Path(__file__).resolve().parent / "cases" / "strays"
+CASES = Path(__file__).resolve().parent / "cases" / "extracted_wiring"
 
 
 def test_ota_wiring_on_its_nodes():
-    wiring = strays.load(CASES / "ota.spice", None)
+    wiring = extracted_wiring.load(CASES / "ota.spice", None)
     placed = sorted(wiring.capacitors(1), key=lambda c: c[2])
     # vdd to vss joins two AC grounds and drops out; ibias is the vbn node
     assert placed == [("inn", None, 8e-15), ("f2", "out", 1.5e-14), ("vbn", None, 2e-13)]
@@ -20,7 +20,7 @@ def test_ota_wiring_on_its_nodes():
 
 
 def test_array_wiring_follows_the_phase():
-    wiring = strays.load(None, CASES / "cap_array.spice")
+    wiring = extracted_wiring.load(None, CASES / "cap_array.spice")
     # phase 1: l is on vout, a and b on vcm
     assert sorted(wiring.capacitors(1), key=lambda c: c[2]) == [
         (None, "out", 9e-15), ("out", "vg", 1e-14)]
@@ -30,13 +30,13 @@ def test_array_wiring_follows_the_phase():
 
 
 def test_total_counts_both_cells():
-    wiring = strays.load(CASES / "ota.spice", CASES / "cap_array.spice")
+    wiring = extracted_wiring.load(CASES / "ota.spice", CASES / "cap_array.spice")
     assert wiring.total() == pytest.approx(523e-15 + 32e-15)
 
 
 def test_no_phase_three():
-    with pytest.raises(strays.StrayError, match="no phase 3"):
-        strays.load(CASES / "ota.spice", None).capacitors(3)
+    with pytest.raises(extracted_wiring.StrayError, match="no phase 3"):
+        extracted_wiring.load(CASES / "ota.spice", None).capacitors(3)
 
 
 def _edited(tmp_path, name, old, new):
@@ -62,23 +62,23 @@ def _edited(tmp_path, name, old, new):
     (".ends ota", "", "has no .ends"),
 ])
 def test_garbled_ota_netlist_fails(tmp_path, old, new, words):
-    with pytest.raises(strays.StrayError, match=words):
-        strays.load(_edited(tmp_path, "ota.spice", old, new), None)
+    with pytest.raises(extracted_wiring.StrayError, match=words):
+        extracted_wiring.load(_edited(tmp_path, "ota.spice", old, new), None)
 
 
 def test_unknown_array_net_fails(tmp_path):
     path = _edited(tmp_path, "cap_array.spice", "Cw0 b vss", "Cw0 c vss")
-    with pytest.raises(strays.StrayError, match="net 'c' is not one of the network's"):
-        strays.load(None, path)
+    with pytest.raises(extracted_wiring.StrayError, match="net 'c' is not one of the network's"):
+        extracted_wiring.load(None, path)
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(strays.StrayError, match="extracted netlist missing"):
-        strays.load(tmp_path / "ota.spice", None)
+    with pytest.raises(extracted_wiring.StrayError, match="extracted netlist missing"):
+        extracted_wiring.load(tmp_path / "ota.spice", None)
 
 
 def test_two_subcircuits_fail(tmp_path):
     path = tmp_path / "ota.spice"
     path.write_text((CASES / "ota.spice").read_text() * 2)
-    with pytest.raises(strays.StrayError, match="expected one .subckt ota"):
-        strays.load(path, None)
+    with pytest.raises(extracted_wiring.StrayError, match="expected one .subckt ota"):
+        extracted_wiring.load(path, None)

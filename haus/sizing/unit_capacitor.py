@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------
-# matching.py  Mismatch of unit capacitors and resistors
+# unit_capacitor.py  Unit capacitor and the mismatch of its ratios
 # ----------------------------------------------------------------------
 
 import math
 from dataclasses import dataclass, asdict
 from fractions import Fraction
 
-from . import kit
+from .. import kit
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15

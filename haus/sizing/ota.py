@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import gmid, kit
+from .. import kit
+from . import gmid
 
 KIT_MIN_WIDTH = 0.42     # um, least width of nfet_01v8 and pfet_01v8
 WIDTH_GRID    = 0.01     # um, finger widths are rounded to this
@@ -458,7 +459,8 @@ def loop_gain(groups, op, tables, loads, phase, vdd, frequencies=FREQUENCIES, st
 
     The network side is vg and the OTA side inn, so the input's own
     capacitance stays in the loop, as in the loop-gain testbench. strays
-    (haus.strays.Strays) adds the wiring of the extracted OTA and array.
+    (haus.predictions.extracted_wiring.Strays) adds the wiring of the
+    extracted OTA and array.
     """
     net = network(groups, op, tables, vdd)
     net.capacitors.append(("vg", "out", loads.c))

@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------
-# test_clock.py  Gap prediction from the element delays
+# test_clock_gap.py  Gap prediction from the element delays
 # ----------------------------------------------------------------------
 
 from pathlib import Path
 
 import pytest
 
-from haus import clock, delay_study
+from haus.predictions import clock_gap
+from haus.studies import delay_element
 
-CASES = Path(__file__).parent / "cases" / "clock"
+CASES = Path(__file__).parent / "cases" / "clock_gap"
 TABLE = (CASES / "delays.csv").read_text()
 
 
@@ -20,14 +21,14 @@ def write(tmp_path, text):
 
 def test_gap_is_the_nor_and_two_element_rises():
     rows = {(figure, corner): value for figure, corner, value in
-            clock.predict(CASES / "delays.csv", ["tt"])}
+            clock_gap.predict(CASES / "delays.csv", ["tt"])}
     assert rows["clock.gap_min_ns", "tt"] == pytest.approx(0.4 + 2 * 2.25)
     assert rows["clock.gap_max_ns", "tt"] == pytest.approx(0.6 + 2 * 2.25)
 
 
 def test_least_and_greatest_in_both_orders():
     rows = {(figure, corner): value for figure, corner, value in
-            clock.predict(CASES / "delays.csv", ["ss", "ff"])}
+            clock_gap.predict(CASES / "delays.csv", ["ss", "ff"])}
     # nor3 faster at ss and ff, nor2 slower: least from nor3
     assert rows["clock.gap_min_ns", "ss"] == pytest.approx(0.3 + 5.8)
     assert rows["clock.gap_max_ns", "ss"] == pytest.approx(0.5 + 5.8)
@@ -37,7 +38,7 @@ def test_least_and_greatest_in_both_orders():
 
 def test_the_fall_delays_do_not_count(tmp_path):
     text = TABLE.replace("long_inverter,tt,2.25,2.2", "long_inverter,tt,2.25,9.9")
-    rows = dict(((f, c), v) for f, c, v in clock.predict(write(tmp_path, text), ["tt"]))
+    rows = dict(((f, c), v) for f, c, v in clock_gap.predict(write(tmp_path, text), ["tt"]))
     assert rows["clock.gap_max_ns", "tt"] == pytest.approx(5.1)
 
 
@@ -52,18 +53,18 @@ def test_the_fall_delays_do_not_count(tmp_path):
     ("", "header"),
 ])
 def test_bad_tables_fail(tmp_path, text, message):
-    with pytest.raises(clock.ClockError, match=message):
-        clock.predict(write(tmp_path, text), ["tt", "ss", "ff"])
+    with pytest.raises(clock_gap.ClockError, match=message):
+        clock_gap.predict(write(tmp_path, text), ["tt", "ss", "ff"])
 
 
 def test_a_missing_corner_fails():
-    with pytest.raises(clock.ClockError, match="no long_inverter at fs"):
-        clock.predict(CASES / "delays.csv", ["tt", "fs"])
+    with pytest.raises(clock_gap.ClockError, match="no long_inverter at fs"):
+        clock_gap.predict(CASES / "delays.csv", ["tt", "fs"])
 
 
 def test_a_missing_table_fails(tmp_path):
-    with pytest.raises(clock.ClockError, match="delay table missing"):
-        clock.predict(tmp_path / "none.csv", ["tt"])
+    with pytest.raises(clock_gap.ClockError, match="delay table missing"):
+        clock_gap.predict(tmp_path / "none.csv", ["tt"])
 
 
 # ----------------------------------------------------------------------
@@ -79,7 +80,7 @@ WIRING = [("n2", "vss", 8e-15), ("xd21_m", "vss", 9e-15), ("d21", "vss", 9e-15),
 
 def test_wiring_adds_its_slope_times_each_node():
     rows = dict(((f, c), v) for f, c, v in
-                clock.predict(CASES / "delays.csv", ["tt"], WIRING))
+                clock_gap.predict(CASES / "delays.csv", ["tt"], WIRING))
     element = (3.05 - 2.25) / 20
     phase2 = 0.6 + 4.5 + (0.8 - 0.6) / 10 * 8 + element * (9 + 10 + 1 + 20)
     phase1 = 0.4 + 4.5 + (0.5 - 0.4) / 10 * 7 + element * (9 + 9 + 8 + 12)
@@ -88,30 +89,30 @@ def test_wiring_adds_its_slope_times_each_node():
 
 
 def test_wiring_on_another_net_changes_nothing():
-    plain = clock.predict(CASES / "delays.csv", ["tt"], WIRING)
-    more = clock.predict(CASES / "delays.csv", ["tt"], WIRING + [("l1", "vss", 50e-15)])
+    plain = clock_gap.predict(CASES / "delays.csv", ["tt"], WIRING)
+    more = clock_gap.predict(CASES / "delays.csv", ["tt"], WIRING + [("l1", "vss", 50e-15)])
     assert plain == more
 
 
 def test_wiring_without_a_path_node_fails():
-    with pytest.raises(clock.ClockError, match="no wiring on e2"):
-        clock.predict(CASES / "delays.csv", ["tt"], [w for w in WIRING if w[0] != "e2"])
+    with pytest.raises(clock_gap.ClockError, match="no wiring on e2"):
+        clock_gap.predict(CASES / "delays.csv", ["tt"], [w for w in WIRING if w[0] != "e2"])
 
 
 def test_wiring_without_loaded_rows_fails(tmp_path):
     text = "\n".join(line for line in TABLE.splitlines() if "_loaded" not in line) + "\n"
-    with pytest.raises(clock.ClockError, match="no nor3_loaded at tt"):
-        clock.predict(write(tmp_path, text), ["tt"], WIRING)
+    with pytest.raises(clock_gap.ClockError, match="no nor3_loaded at tt"):
+        clock_gap.predict(write(tmp_path, text), ["tt"], WIRING)
 
 
 def test_a_loaded_row_faster_than_its_part_fails(tmp_path):
     text = TABLE.replace("long_inverter_loaded,tt,3.05", "long_inverter_loaded,tt,2.0")
-    with pytest.raises(clock.ClockError, match="not slower"):
-        clock.predict(write(tmp_path, text), ["tt"], WIRING)
+    with pytest.raises(clock_gap.ClockError, match="not slower"):
+        clock_gap.predict(write(tmp_path, text), ["tt"], WIRING)
 
 
 def test_the_study_loads_what_the_slope_assumes():
-    deck = delay_study.DECK.read_text().splitlines()
+    deck = delay_element.DECK.read_text().splitlines()
     added = [line.split() for line in deck if line[:1].lower() == "c"]
     assert len(added) == 4
-    assert all(words[3] == f"{clock.EXTRA_FF:g}f" for words in added)
+    assert all(words[3] == f"{clock_gap.EXTRA_FF:g}f" for words in added)

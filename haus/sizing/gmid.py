@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice
+from .. import kit, ngspice
 
 FORMAT = 3
 

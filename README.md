@@ -64,9 +64,10 @@ a refused input or any other error, which is reported on one line without a trac
 | `haus clock-bench SPEC --noc N --out DIR` | the clock generator's least and greatest gap at every corner; writes `measured.csv` and fails where a gap row is missed |
 | `haus noc-reset SPEC --noc N --out DIR` | rst and leak_en toggled in each phase at tt; fails where reset, the phase-1 hold or the leak gating acts out of turn |
 | `haus compare PREDICTIONS LABEL=MEASURED[,MEASURED]...` | each figure against its prediction with the tolerances of architecture table 3.3; fails on any miss |
-| `python3 -m haus.delay_study --out DIR` | the delay-element study: delays, levels and current of each element at every corner and crossing, and the element chosen |
+| `python3 -m haus.studies.delay_element --out DIR` | the delay-element study: delays, levels and current of each element at every corner and crossing, and the element chosen |
 | `haus array-predict SPEC --array NETLIST --out CSV [--gate FIGURE]` | weight and leak decay of the array with its wiring at the nominal, high and low cap sets, and each coupling's share; fails (status 1) when the wiring moves the weight by more than 0.05 % or the decay by more than 5 % of L, for the figures given by `--gate` (`weight`, `decay`; both by default) |
-| `python3 -m haus.array_study SPEC --schematic X --extracted Y --out DIR` | the array study: both netlists in an ideal integrator in ngspice against `haus array-predict`; writes `measured.csv` |
+| `python3 -m haus.studies.array_study SPEC --schematic X --extracted Y --out DIR` | the array study: both netlists in an ideal integrator in ngspice against `haus array-predict`; writes `measured.csv` |
+| `python3 -m haus.studies.matching UNIT --seed N --nominal X --mismatch Y` | the matching study: the ratio sigma of the unit `UNIT` (the output of `haus unit`) against the 200 ratios of the mismatch run folder Y, with the nominal run X checking the divider |
 
 The make targets run the steps one by one, for the chip that `CHIP` names (`membrane` by
 default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check-layout`,
@@ -79,19 +80,52 @@ default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check
 
 | folder | contents |
 |---|---|
-| haus/ | the Python package |
+| haus/ | the Python package, in sub-packages that follow the flow (section 4.1) |
 | specs/ | `membrane.toml` (1 MHz, weight 1/8) and `membrane_250k.toml` (250 kHz, weight 1/4) |
 | signoff/ | sign-off configuration, the locked limits files and `pending` |
 | xschem/ | schematics and symbols of the OTA and the clock generator (its gates are the `noc_*` cells), the array's symbol, and the testbenches |
 | mag/ | Magic Tcl layouts of the OTA (parametric) and the clock generator, and `rows.tcl`, the device rows and channel routing that both use |
-| benches/ | ngspice control scripts of the testbenches |
-| studies/ | decks and scripts of the studies: delay element, matching, the array's weight and leak with its wiring, OTA phase margin and metal5 coupling over the array |
-| tests/ | pytest, with `cases/` (own inputs), `fixtures/` and `faults/` (planted bugs) |
+| benches/ | ngspice control scripts of the testbenches, which `haus/benches/` runs |
+| studies/ | decks, make fragments and scripts of the studies, whose Python modules are in `haus/studies/`: delay element, matching, the array's weight and leak with its wiring, OTA phase margin and metal5 coupling over the array |
+| tests/ | pytest, with `cases/` (own inputs, a folder a module), `faults/` (planted bugs) and `fixtures/` (files taken from elsewhere, none yet) |
 | doc/ | design review, the array's, the OTA's and the clock generator's design reports, and study reports |
 | build/ | everything made, never committed |
 
 The limits files in `signoff/` are copies of the locked specification and are never edited;
 `signoff lock` compares them with the lock.
+
+### 4.1 The package
+
+The modules of `haus/` are listed below in the order of the flow, each with the command or make
+target that runs it. The top level holds the command and what every step uses.
+
+| module | contents | run by |
+|---|---|---|
+| `cli.py` | the `haus` command, its exit statuses and one-line refusals | `haus` |
+| `spec.py` | loading and checking of the spec file | every command |
+| `kit.py` | paths and parameters read from the process kit | every command |
+| `ngspice.py` | batch runs of ngspice on one thread each, corner headers of the lock | every simulation |
+| `netlist.py` | xschem netlists and their LVS form | `haus netlist`, the benches |
+| `sizing/gmid.py` | gm/ID tables of nfet_01v8 and pfet_01v8 | `haus tables` |
+| `sizing/unit_capacitor.py` | unit counts, the unit capacitor and the mismatch of its ratios | `haus unit` |
+| `sizing/ota.py` | sizing and small-signal predictions of the folded-cascode OTA | `haus size`, `haus predict` |
+| `sizing/size.py` | the sizing step: conditions of each corner, the closing run, predictions and the files written | `haus size`, `haus predict` |
+| `sizing/equivalent_resistor.py` | resistor against switched capacitor | the tests (pending row `haus:compare:sc_resistor`) |
+| `layout/cap_array.py` | placement, Magic Tcl and netlist of the array | `haus emit` |
+| `layout/emit.py` | the array's views, refused over the area budget | `haus check`, `haus emit` |
+| `layout/check_layout.py` | units, their nets and the guard ring in the array's GDS | `haus check-layout` |
+| `benches/common.py` | helpers of every bench: data files, run folders, corners and `measured.csv` | the benches |
+| `benches/ota_bench.py` | DC and loop-gain benches of the OTA | `haus ota-bench`, the closing run of `haus size` |
+| `benches/clock_bench.py` | gap bench of the clock generator, and its testbench and run folders | `haus clock-bench` |
+| `benches/noc_reset.py` | reset and leak gating of the clock generator | `haus noc-reset` |
+| `predictions/clock_gap.py` | the clock gap from the element delays | `haus size`, `haus predict` |
+| `predictions/extracted_wiring.py` | wiring capacitances of extracted netlists on haus's nodes | `haus size`, `haus predict`, `haus array-predict` |
+| `predictions/array_predict.py` | weight and leak decay of the wired array | `haus array-predict` |
+| `predictions/compare.py` | predictions against measured figures | `haus compare` |
+| `studies/delay_element.py` | the delay-element study | `make delay-element` |
+| `studies/array_study.py` | the array in an ideal integrator against its charge model | `make array-study` |
+| `studies/matching.py` | the ratio sigma against a mismatch run | `make matching` |
+| `views/parameter_files.py` | the `.param` include and the Magic parameter file, from `views/templates/` | `haus size` |
 
 ## 5 CI time
 
