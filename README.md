@@ -131,23 +131,23 @@ target that runs it. The top level holds the command and what every step uses.
 
 CI must end within 60 minutes on two cores, so every ngspice run has one thread and the benches
 run two at a time on two cores. The table below gives the steps, as printed by `bash .ci/run`
-on a clean clone of commit 01b079b with an empty HOME, held to two cores by `taskset -c 0,1`
-(17 min 28 s in all). The membrane benches are not built yet, and their short forms of both
+on a clean clone of commit cec8ec6 with an empty HOME, held to two cores by `taskset -c 0,1`
+(16 min 37 s in all). The membrane benches are not built yet, and their short forms of both
 chips must fit in what is left.
 
 | step | wall time, s |
 |---|---|
-| tool versions, gm/ID tables and `make test` (648 tests) | 126 |
-| delay-element study, five corners and crossings | 141 |
-| membrane_250k: array, both sizing passes, layouts, extractions, OTA and clock benches, compare, array study | 363 |
-| membrane: the same, and the reset test of the clock generator | 389 |
-| matching study | 8 |
-| `signoff run` of membrane_250k | 6 |
-| package install and `signoff run` of membrane, faults included | 15 |
-| total | 1,048 |
+| gm/ID tables and `make test` (695 tests and one expected failure) | 95 |
+| delay-element study, five corners and crossings | 133 |
+| membrane_250k: array, both sizing passes, layouts, extractions, OTA and clock benches, compare, array study | 344 |
+| membrane: the same, and the reset test of the clock generator | 395 |
+| matching study | 9 |
+| `signoff run` of membrane_250k | 5 |
+| package install, tool versions and `signoff run` of membrane, faults included | 16 |
+| total | 997 |
 
-The clock generator's gap bench takes 8 s to 11 s a corner at 1 MHz and 18 s to 27 s at
-250 kHz, whose periods are four times as long at the same 2 ns maximum step.
+In that run the clock generator's gap bench took 7.2 s to 9.5 s a corner at 1 MHz and 16.0 s to
+20.7 s at 250 kHz, whose periods are four times as long at the same 2 ns maximum step.
 
 Of each chip's time, the extracted DC bench is most: in the kit's hsa mode ngspice falls back to
 gmin stepping at every point of the sweep, 146 s to 166 s a corner on one thread for the first
