@@ -20,8 +20,8 @@ DELAYS    = build/delay_element/delays.csv
 .SECONDARY:
 
 .PHONY: all install tables emit first size netlists array ota clock layout check-layout \
-        extract predictions ota-benches clock-benches noc-reset compare metal5-coupling signoff \
-        pending test clean
+        extract merged predictions ota-benches clock-benches full-rc noc-reset compare \
+        metal5-coupling signoff pending test clean
 
 all: install compare signoff
 
@@ -77,6 +77,7 @@ check-layout: array
 
 FIRST     = $(CHIPDIR)/first
 EXTRACTED = $(CHIPDIR)/extracted
+MERGED    = $(CHIPDIR)/merged
 SIZING_INPUTS = $(SPEC) $(TABLES)/.built $(wildcard haus/*.py haus/*/*.py haus/views/templates/*)
 
 first: $(FIRST)/extracted/ota.spice
@@ -86,11 +87,11 @@ $(FIRST)/membrane.param: $(SIZING_INPUTS)
 
 size: $(CHIPDIR)/membrane.param
 
-$(CHIPDIR)/membrane.param: $(SIZING_INPUTS) $(FIRST)/extracted/ota.spice \
+$(CHIPDIR)/membrane.param: $(SIZING_INPUTS) $(FIRST)/merged/ota.spice \
                            $(EXTRACTED)/cap_array.spice xschem/tb_ota_loop.sch \
                            benches/tb_ota_loop.control $(DELAYS)
 	$(HAUS) size $(SPEC) --tables $(TABLES) --out $(CHIPDIR) \
-	    --ota-netlist $(FIRST)/extracted/ota.spice --array $(EXTRACTED)/cap_array.spice \
+	    --ota-netlist $(FIRST)/merged/ota.spice --array $(EXTRACTED)/cap_array.spice \
 	    --delays $(DELAYS)
 
 netlists: $(OTA)/ota_lvs.spice
@@ -134,7 +135,10 @@ layout: array ota clock
 # Extraction, predictions with the wiring, OTA benches
 # ----------------------------------------------------------------------
 
-# signoff's logs of each extraction go to a folder of their own
+# Every cell is extracted with resistance. signoff keeps every contact node,
+# so the OTA and the clock generator are benched with the pieces of vdd and
+# vss joined (make full-rc runs the full netlists at tt once, outside CI).
+# signoff's logs of each extraction go to a folder of their own.
 extract: $(EXTRACTED)/ota.spice $(EXTRACTED)/cap_array.spice $(EXTRACTED)/nonoverlap_clock.spice
 
 $(EXTRACTED)/cap_array.spice: $(ARRAY)/cap_array.gds
@@ -152,6 +156,14 @@ $(EXTRACTED)/nonoverlap_clock.spice: $(NOC)/nonoverlap_clock.gds $(NOC)/nonoverl
 	signoff extract signoff/$(CHIP).toml nonoverlap_clock --to $(EXTRACTED) \
 	    --out build/extraction/$(CHIP)/nonoverlap_clock
 
+merged: $(MERGED)/ota.spice $(MERGED)/nonoverlap_clock.spice
+
+$(FIRST)/merged/%.spice: $(FIRST)/extracted/%.spice
+	$(HAUS) merge-supply $< --out $@
+
+$(MERGED)/%.spice: $(EXTRACTED)/%.spice
+	$(HAUS) merge-supply $< --out $@
+
 predictions: $(CHIPDIR)/predictions_extracted.csv
 
 $(CHIPDIR)/predictions_extracted.csv: $(CHIPDIR)/membrane.param $(EXTRACTED)/ota.spice \
@@ -168,9 +180,9 @@ $(BENCH)/schematic/measured.csv: $(OTA)/ota_lvs.spice $(wildcard benches/*) \
 	$(HAUS) ota-bench $(SPEC) --ota $(OTA)/ota.spice --cap-array $(ARRAY)/cap_array.spice \
 	    --params $(CHIPDIR)/membrane.param --out $(BENCH)/schematic
 
-$(BENCH)/extracted/measured.csv: $(EXTRACTED)/ota.spice $(EXTRACTED)/cap_array.spice \
+$(BENCH)/extracted/measured.csv: $(MERGED)/ota.spice $(EXTRACTED)/cap_array.spice \
                                  $(wildcard benches/*) xschem/tb_ota_dc.sch xschem/tb_ota_loop.sch
-	$(HAUS) ota-bench $(SPEC) --ota $(EXTRACTED)/ota.spice --cap-array $(EXTRACTED)/cap_array.spice \
+	$(HAUS) ota-bench $(SPEC) --ota $(MERGED)/ota.spice --cap-array $(EXTRACTED)/cap_array.spice \
 	    --params $(CHIPDIR)/membrane.param --out $(BENCH)/extracted
 
 # the clock generator's gap at every corner, on its schematic and extraction
@@ -181,10 +193,19 @@ clock-benches: $(CLOCK)/schematic/measured.csv $(CLOCK)/extracted/measured.csv
 $(CLOCK)/schematic/measured.csv: $(NOC)/nonoverlap_clock.spice $(CLOCK_BENCH)
 	$(HAUS) clock-bench $(SPEC) --noc $(NOC)/nonoverlap_clock.spice --out $(CLOCK)/schematic
 
-$(CLOCK)/extracted/measured.csv: $(EXTRACTED)/nonoverlap_clock.spice $(CLOCK_BENCH)
-	$(HAUS) clock-bench $(SPEC) --noc $(EXTRACTED)/nonoverlap_clock.spice --out $(CLOCK)/extracted
+$(CLOCK)/extracted/measured.csv: $(MERGED)/nonoverlap_clock.spice $(CLOCK_BENCH)
+	$(HAUS) clock-bench $(SPEC) --noc $(MERGED)/nonoverlap_clock.spice --out $(CLOCK)/extracted
 
-# rst and leak_en toggled in each phase on the clock generator's schematic
+# the same benches at tt on the full RC netlists, against the merged ones
+full-rc: $(BENCH)/extracted/measured.csv $(CLOCK)/extracted/measured.csv
+	$(HAUS) ota-bench $(SPEC) --ota $(EXTRACTED)/ota.spice --cap-array $(EXTRACTED)/cap_array.spice \
+	    --params $(CHIPDIR)/membrane.param --corners tt --out $(BENCH)/full_rc
+	$(HAUS) clock-bench $(SPEC) --noc $(EXTRACTED)/nonoverlap_clock.spice --corners tt \
+	    --out $(CLOCK)/full_rc
+	grep -h ',tt,' $(BENCH)/extracted/measured.csv $(CLOCK)/extracted/measured.csv
+
+# rst and leak_en toggled in each phase on the clock generator's schematic, at
+# every corner; the extraction's timing is the gap bench's
 noc-reset: $(NOC)/nonoverlap_clock.spice
 	$(HAUS) noc-reset $(SPEC) --noc $(NOC)/nonoverlap_clock.spice --out $(CHIPDIR)/noc_reset
 

@@ -53,11 +53,14 @@ not built yet names the part of the project that will build it.
      - The strays_sensitive prediction at nominal capacitance puts the figure at -13.9 % at ss
        and +17.1 % at ff against a row of 5 %.
      - blocking
-     - haus predicts the shift at each corner from the kit's MIM parameters and the drawn unit.
-       ``haus.kit.mim`` reads the area capacitance and edge term of the nominal, high and low
-       sets from the kit's model files.
-     - ``tests/test_unit_capacitor.py::test_mim_units_at_each_cap_set`` (43.2, 50.2 and
-       36.9 fF for a 4.5 um unit). The strays bench is not built yet.
+     - Planned: haus will predict the shift at each corner from the kit's MIM parameters and
+       the drawn unit, and ``haus compare`` will set that prediction against the strays bench.
+       Neither is built yet, and pending row ``haus:compare:strays_shift`` waits for the strays
+       bench. The input of the prediction is built: ``haus.kit.mim`` reads the area capacitance
+       and edge term of the nominal, high and low sets from the kit's model files.
+     - ``tests/test_unit_capacitor.py::test_mim_units_at_each_cap_set`` for ``haus.kit.mim``
+       (43.2, 50.2 and 36.9 fF for a 4.5 um unit). The shift prediction and the strays bench
+       are not built yet.
    * - 5
      - Quartering an input pair that is already at 0.42 um crashes the faulty copy, and a pair in
        weak inversion hardly moves the settling error, so ota_input_quarter is not caught.
@@ -116,8 +119,8 @@ not built yet names the part of the project that will build it.
        places for 8 + 1 + 1 units), ``haus check-layout`` on every build, and the drc, lvs and
        pex checks of cap_array in ``signoff run signoff/membrane.toml``.
 
-2 Cases of the second review
-============================
+2 Cases of the second review of the architecture
+================================================
 
 The cases below were raised by reading the architecture. Each was checked by the shortest run
 that could show it, or by reasoning where the part is not built yet, and each open one stands
@@ -135,8 +138,11 @@ in ``signoff/pending``.
      - No row or bench measures the leak, so a dead leak or a wrong leak rate passes every
        binding row.
      - not built yet
-     - The case holds for the architecture. Every stray on node l adds to CL, and the extraction of the
-       array alone already shows 2.3 fF from l to vss (5 % of the 40.5 fF unit). The leak bench
+     - The case holds for the architecture. Every stray on node l adds to CL, and the extraction
+       of the current array alone shows 1.63 fF from l to vss on the first chip (4.0 % of the
+       40.50 fF unit), by ``make CHIP=membrane build/membrane/extracted/cap_array.spice`` as
+       recorded at commit 01b079b (doc/cap_array.rst, section 3). The array first signed off had
+       2.33 fF there (doc/array_study.rst, section 5). The leak bench
        must start vout above and below vcm with vin at vcm, and compare the decay per cycle
        on the extracted netlist with haus's L (strays of node l included) at every corner and
        with the Verilog-A model. Pending row ``haus:bench:leak``.
@@ -168,6 +174,14 @@ in ``signoff/pending``.
        lvs and pex. Its benches do not exist yet, so the CI table in the README must count both
        chips' bench short forms, which must shrink until both fit in 60 minutes on two cores.
        Pending row ``haus:ci:second_chip``.
+   * - 5
+     - A Verilog-A model of the membrane that uses ``@(cross)`` events compiles with OpenVAF,
+       but ngspice evaluates the compiled model at every time step.
+     - not built yet
+     - The case holds for the model's form. No deck or log that shows the behaviour is kept in
+       the repository. The model is therefore written in continuous time, without
+       ``@(cross)``. The model itself is not built yet (pending row ``haus:view:verilog_a``),
+       and the model_tracking rows wait for it (pending row ``membrane*:spec:model_tracking``).
 
 3 Cases of the array review
 ===========================
@@ -175,7 +189,8 @@ in ``signoff/pending``.
 The array first signed off was placed in an integrator with ideal switches and OTA, and 20
 random layout mutations were run against ``haus check-layout`` and ``signoff run``. The cases
 below came out of that review. The array was redrawn for them (doc/cap_array.rst), and each
-row names the run or test that covers it.
+row names the run or test that covers it. The figures of the Case column are a record of the
+array first signed off, and those of the last column belong to the current array.
 
 .. list-table::
    :header-rows: 1
@@ -197,13 +212,15 @@ row names the run or test that covers it.
        (nominal), -337 ppm (high) and -452 ppm (low caps) on the first chip, and -333, -291 and
        -385 ppm on the second, with b to vout at 0.047 fF (doc/array_study.rst, section 5).
    * - 2
-     - The wiring moves the leak decay by +25 % of L: l couples 9.9 fF to vg, 2.3 fF to vss
-       and 2.2 fF to vcm.
+     - In the array first signed off, the wiring moved the leak decay by +25 % of L, with l
+       coupled 9.9 fF to vg, 2.3 fF to vss and 2.2 fF to vcm.
      - partly built
-     - Node l has its own lane and no track beside vg, and couples 0.85 fF to vg and 1.63 fF
-       to vss. The decay moves by +3.83 %, +3.34 % and +4.43 % of L on the second chip, which
-       CI gates at 5 %, and by +5.39 %, +4.68 % and +6.26 % on the first, whose l lane crosses
-       the ring dummy below CL for about 3 % of L (doc/cap_array.rst, section 4). Pending row
+     - In the current array, node l has its own lane and no track beside vg, and couples
+       0.85 fF to vg and 1.63 fF to vss on the first chip (``make CHIP=membrane array-predict``
+       as recorded at commit 01b079b, doc/array_study.rst, section 5). The decay moves by
+       +3.83 %, +3.34 % and +4.43 % of L on the second chip, which CI gates at 5 %, and by
+       +5.39 %, +4.68 % and +6.26 % on the first, whose l lane crosses the ring dummy below CL
+       for about 3 % of L (doc/cap_array.rst, section 4). Pending row
        ``haus:array:leak_wiring``.
    * - 3
      - C1 swapped with a C unit, 15.6 um off the centroid of C, passes the layout check, LVS

@@ -103,7 +103,7 @@ the slope of the delay against load, which the study measures with 10 fF added t
 
 The figures below were measured by ``make CHIP=membrane compare`` (``haus clock-bench`` on
 ``build/membrane/nonoverlap_clock/nonoverlap_clock.spice``, netlisted from the schematic, and on
-signoff's extraction of the layout), and predicted by ``haus size`` and ``haus predict`` from
+signoff's RC extraction of the layout with its supply pieces joined, section 7), and predicted by ``haus size`` and ``haus predict`` from
 ``build/delay_element/delays.csv``. Each switch device of the load is 2 um wide until the
 switches are sized, and the bench holds a 2 ns maximum step with ``trtol`` = 1, which keeps the
 gaps within 0.1 % of a run at a 0.1 ns step.
@@ -113,13 +113,14 @@ Corner  Predicted,   Schematic    Predicted,   Extracted    Margin to    Margin 
         schematic    (ns)         extracted    (ns)         gap_min      gap_max
         (ns)                      (ns)                      (ns)         (ns)
 ======  ===========  ===========  ===========  ===========  ===========  ===========
-tt      4.74 - 4.74  4.72 - 4.84  6.73 - 6.98  7.23 - 7.53  +2.72        +7.47
-ss      6.17 - 6.18  6.19 - 6.33  8.79 - 9.14  9.46 - 9.92  +4.19        +5.08
-ff      3.49 - 3.50  3.46 - 3.57  4.97 - 5.14  5.31 - 5.50  +1.46        +9.43
+tt      4.74 - 4.74  4.72 - 4.84  6.73 - 6.98  7.29 - 7.58  +2.72        +7.42
+ss      6.17 - 6.18  6.19 - 6.33  8.79 - 9.14  9.52 - 9.97  +4.19        +5.03
+ff      3.49 - 3.50  3.46 - 3.57  4.97 - 5.14  5.36 - 5.55  +1.46        +9.45
 ======  ===========  ===========  ===========  ===========  ===========  ===========
 
 Each pair is the least and the greatest gap over both transitions and five cycles. The margins
-are taken over the schematic and the extracted cell together. Every figure is within 8.6 % of
+are the least gap less ``gap_min`` (2 ns) and ``gap_max`` (15 ns) less the greatest gap, taken
+over the schematic and the extracted cell together. Every figure is within 9.2 % of
 its prediction, against the tolerance of 30 %. The wiring of the layout, about 8 fF to 9 fF on
 each node of the chains and 12 fF to 21 fF on the early taps, lengthens the gap by about half,
 and the prediction of the extracted cell counts it.
@@ -128,11 +129,12 @@ and the prediction of the extracted cell counts it.
 =======================
 
 ``make CHIP=membrane noc-reset`` runs ``haus noc-reset`` with ``xschem/tb_noc_reset.sch``
-(control script ``benches/tb_noc_reset.control``) on the schematic at tt for 33 cycles. rst is
+(control script ``benches/tb_noc_reset.control``) on the schematic at every corner for 33
+cycles. rst is
 asserted for the first cycle, then given a 0.6 us pulse between two phase-1 starts (3.6 us to
 4.2 us), a pulse over a phase-1 start (8.3 us to 8.7 us), rising edges in phase 1 and in phase 2,
-and a pulse while the leak is on. leak_en rises and falls once in each phase. The run passed all
-42 of its checks, and the results are summarised below.
+and a pulse while the leak is on. leak_en rises and falls once in each phase. The run at each
+corner passed all 42 of its checks, and the results at tt are summarised below.
 
 ==========================================  =================================================
 Check                                       Measured
@@ -150,7 +152,10 @@ no gate after a leak disable                neither gate closes after the next r
 no glitch on a leak gate                    shortest closure 0.4923 us
 ==========================================  =================================================
 
-The run took 20.3 s. The checks of ``haus noc-reset`` have their own tests in
+The runs took 19.1 s, 19.2 s and 21.6 s at tt, ss and ff. The bench is not run on the
+extraction: its checks are of the logic's order of events, which the wiring does not change,
+the gap bench times the extracted cell at every corner, and one run on the extraction costs
+about seven times the schematic's (section 7). The checks of ``haus noc-reset`` have their own tests in
 ``tests/test_clock_bench.py``, with synthetic edges that meet each rule and that just miss it.
 
 6 Limits of the design
@@ -170,3 +175,31 @@ The points below are known and not changed in this release.
    bench here asserts rst for its first cycle and reads no figure before the release, so the
    transient leaves that point first.
 4. The cell is 3.6 times the area estimate of the architecture (section 3).
+
+7 Extraction with resistance
+============================
+
+Every cell is extracted with ``parasitics = "rc"``. signoff's RC extraction keeps every contact
+node, so the clock generator extracts to 6,621 resistors, 6,088 of them on vdd and vss.
+``haus merge-supply`` joins the pieces of
+vdd and vss into one node each and keeps the other 533 resistors, and the gap bench of CI runs
+that netlist. ``make CHIP=membrane full-rc`` runs the same bench at tt on the full netlist
+outside CI. The table below gives the gap bench at tt on the three netlists of the first chip,
+each on one thread.
+
+=======================  ===========  ===============  ==========
+Netlist                  Resistors    Gap (ns)         CPU (s)
+=======================  ===========  ===============  ==========
+capacitance only         0            7.23 - 7.53      9.8
+RC, supply joined        533          7.29 - 7.58      70.5
+RC, full                 6,621        7.43 - 7.73      274.3
+=======================  ===========  ===============  ==========
+
+The joined netlist reads the gap 0.15 ns (2 %) shorter than the full one, and the resistance
+of the supply rails is the only difference between the two. The margins of section 4 are ten
+times larger. At the three corners of both chips the full netlist would take about 2,600 s of
+CPU against about 660 s joined (the second chip's joined bench took 2.1 times the first's, and
+the full one is assumed to scale alike), which CI cannot spend, so the cell stands in
+signoff/pending as ``haus:rc:nonoverlap_clock`` with these costs. The compact layout of the clock generator is to
+be drawn with its RC netlist in view.
+

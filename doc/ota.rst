@@ -227,11 +227,26 @@ the output range asks for, set it. The row stays open as
 of the OTA's row layout, which lower the ratio that the closing needs.
 
 Convergence of the extracted DC bench. In the kit's hsa mode ngspice falls back to gmin
-stepping at every point of a DC sweep of the extracted OTA (about 110 devices); raising itl2 to
-200 or 1000, gmin to 1e-15, rshunt to 1e12 or abstol to 1e-10 did not stop it. A 21-point sweep
-across the transition needed 21 gmin steppings with hsa and 3 without, and its first point agreed
-within 12 nV. The project keeps hsa for every run, as its tables use it, so the extracted DC
-bench takes 146 s to 166 s a corner on one thread.
+stepping at every point of a DC sweep of the extracted OTA; raising itl2 to 200 or 1000, gmin
+to 1e-9, rshunt to 1e12, abstol to 1e-9 or vntol to 1e-4 did not stop it, nor did a start from
+a point 1 uV away or a DC servo that holds the output. The sweep took 107.5 s, 150.3 s and
+163.4 s at tt, ss and ff on one thread (``make CHIP=membrane compare`` before this change).
+``tb_ota_dc`` therefore takes the transfer curve on a slow transient ramp of inn (20 s, 600
+steps over the transition after a coarse ramp over +-30 mV), where each time point starts from
+the last one's solution. On the extracted OTA each corner now takes 1.7 s to 1.8 s. The table
+below gives the largest change of each figure over the three corners between the DC sweep and
+the ramp, on the same netlists of the first chip (``haus ota-bench --bench dc``).
+
+==================  ==========================  ==========================
+figure              schematic                   extracted
+==================  ==========================  ==========================
+ota.gain_db         +0.012 dB (ss)              +0.006 dB (ss)
+ota.swing_low_v     -0.04 mV (tt)               -0.03 mV (tt)
+ota.swing_high_v    +0.04 mV (tt)               -0.09 mV (ss)
+ota.current_ua      below 0.01 nA               below 0.01 nA
+==================  ==========================  ==========================
+
+A ramp of 2 s in place of 20 s read the gain 0.0007 dB lower at tt, so the ramp is static.
 
 6 Layout
 ========

@@ -74,6 +74,7 @@ def _size(args):
     from .predictions import extracted_wiring
     from .sizing import size
 
+    size.check_delays(args.delays, not args.first)
     loaded = spec.load(args.spec)
     out = Path(args.out or f"build/{loaded.name}")
     array = Path(args.array or out / "cap_array" / "cap_array.spice")
@@ -149,34 +150,65 @@ DELEGATED = {
     "noc-reset":     ("benches.noc_reset", "reset and leak gating of the clock generator"),
     "compare":       ("predictions.compare", "predictions against measured figures"),
     "array-predict": ("predictions.array_predict", "weight and leak decay of the wired array"),
+    "merge-supply":  ("benches.supply_merge", "supply pieces of an RC extraction joined"),
 }
 
 
 def main(argv=None):
     """Exit status 0 for a pass, 1 for a check's finding, 2 for a refused input or any error."""
+    argv = sys.argv[1:] if argv is None else list(argv)
     try:
-        return _dispatch(sys.argv[1:] if argv is None else list(argv))
+        return _dispatch(argv)
     except _refusals() as error:
         print(f"haus: {error}", file=sys.stderr)
+    except ModuleNotFoundError as error:
+        package = (error.name or "haus").partition(".")[0]
+        if package == "haus":
+            _internal(error)
+        else:
+            command = next((word for word in argv if not word.startswith("-")), "haus")
+            print(f"haus: {command} needs the Python package {package}, which is not installed",
+                  file=sys.stderr)
     except OSError as error:
         print(f"haus: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
     except Exception as error:
-        # a fault of haus itself: one line with its place, so that no traceback reaches a caller
-        frame = traceback.extract_tb(error.__traceback__)[-1]
-        print(f"haus: internal error, {type(error).__name__} at {Path(frame.filename).name}:"
-              f"{frame.lineno}: {error}", file=sys.stderr)
+        _internal(error)
     return 2
 
 
+def _internal(error):
+    # a fault of haus itself: one line with its place, so that no traceback reaches a caller
+    frame = traceback.extract_tb(error.__traceback__)[-1]
+    print(f"haus: internal error, {type(error).__name__} at {Path(frame.filename).name}:"
+          f"{frame.lineno}: {error}", file=sys.stderr)
+
+
+# error class of each module whose errors are refused inputs
+REFUSALS = {
+    "haus.spec":                         "SpecError",
+    "haus.kit":                          "KitError",
+    "haus.netlist":                      "NetlistError",
+    "haus.ngspice":                      "SimulationError",
+    "haus.layout.cap_array":             "RoutingError",
+    "haus.layout.check_layout":          "LayoutError",
+    "haus.sizing.unit_capacitor":        "SizingError",
+    "haus.sizing.ota":                   "SizingError",
+    "haus.sizing.gmid":                  "TableError",
+    "haus.sizing.size":                  "StepError",
+    "haus.benches.common":               "BenchError",
+    "haus.predictions.extracted_wiring": "StrayError",
+    "haus.predictions.clock_gap":        "ClockError",
+    "haus.predictions.compare":          "CompareError",
+    "haus.predictions.array_predict":    "ModelError",
+    "haus.studies.common":               "StudyError",
+}
+
+
 def _refusals():
-    from . import netlist, ngspice
-    from .benches import ota_bench
-    from .predictions import extracted_wiring
-    from .sizing import gmid, ota, size
-    return (spec.SpecError, kit.KitError, unit_capacitor.SizingError, cap_array.RoutingError,
-            ota.SizingError,
-            size.StepError, gmid.TableError, netlist.NetlistError, ngspice.SimulationError,
-            ota_bench.BenchError, extracted_wiring.StrayError)
+    # Only modules already loaded are asked. One that was never imported cannot have raised,
+    # and importing it here could fail on a package that the refused command does not use.
+    return tuple(getattr(sys.modules[name], error) for name, error in REFUSALS.items()
+                 if hasattr(sys.modules.get(name), error))
 
 
 def _dispatch(argv):

@@ -25,10 +25,16 @@ BRACED = re.compile(r"\{\s*([A-Za-z_]\w*)\s*\}")
 # ----------------------------------------------------------------------
 
 def _environment():
+    # xschem stops without ~/.xschem, which a fresh HOME lacks, so it is made here
     home = os.environ.get("HOME", "")
-    if not home or not (Path(home) / ".xschem").is_dir():
-        raise NetlistError(f"{home or '$HOME'}/.xschem is missing; xschem needs that folder "
-                           f"(mkdir -p ~/.xschem)")
+    if not home or not Path(home).is_dir():
+        raise NetlistError(f"HOME ({home or 'unset'}) is not a folder; xschem needs "
+                           f"$HOME/.xschem")
+    try:
+        (Path(home) / ".xschem").mkdir(exist_ok=True)
+    except OSError as error:
+        raise NetlistError(f"{home}/.xschem cannot be made ({error.strerror}); xschem needs "
+                           f"that folder") from None
     # xschem waits for an X server that DISPLAY names, even with -x
     environment = dict(os.environ)
     environment.pop("DISPLAY", None)

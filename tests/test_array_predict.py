@@ -161,7 +161,7 @@ def test_csv_of_the_figures(tmp_path):
 @pytest.mark.parametrize("case, named", [
     ("missing",          "cap_array netlist missing"),
     ("garbled_value",    "capacitance '0.5fF' is not a number"),
-    ("unknown_net",      "net 'vx' is not one of"),
+    ("unknown_net",      "Cw0 b vx 5e-16: net 'vx' has no device or pin of cap_array"),
     ("unit_net_unknown", "net 'vx' is not one of"),
     ("swapped_c1",       "unit from a to b is none of"),
     ("unit_to_vss",      "unit from vg to vss is none of"),

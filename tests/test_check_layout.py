@@ -142,6 +142,18 @@ def test_clean_cli_and_make(clean):
 # Planted faults in the generator
 # ----------------------------------------------------------------------
 
+def test_both_chips_plant_the_same_faults():
+    import tomllib
+    planted = {}
+    for chip in CHIPS:
+        faults = tomllib.loads((ROOT / "signoff" / f"{chip}.toml").read_text()).get("fault", [])
+        planted[chip] = sorted((fault["name"], fault["patch"]) for fault in faults)
+        for fault in faults:
+            for key in ("build", "command"):
+                assert (f"CHIP={chip}" in fault[key]) == (chip != "membrane"), (chip, fault)
+    assert planted["membrane"] and planted["membrane"] == planted["membrane_250k"]
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("fault, message, count", [
     ("dummy_missing",     "dummy missing at row 0, col 3",        1),

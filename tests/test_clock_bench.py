@@ -363,7 +363,8 @@ def test_gap_bench_on_an_ideal_clock(tmp_path):
 
 @pytest.mark.slow
 def test_reset_bench_on_a_clock_that_ignores_rst(tmp_path):
-    checks, _ = noc_reset.run_reset(TT, IDEAL, tmp_path)
+    [(corner, checks, _)] = noc_reset.run_reset([TT], IDEAL, tmp_path)
+    assert corner == "tt"
     misses = failed(checks)
     assert any("rst pulse 3.6005 us to 4.2005 us, rising in phase 1, missed" in text for text in misses)
     assert any("leak_en rises at 19.7005 us in phase 1: phi2e_leak rises at 20.0101 us, "
@@ -646,11 +647,16 @@ def test_reset_record_reads_from_a_run(tmp_path):
 def test_reset_command_exit_status(capsys, tmp_path, monkeypatch, passed, status):
     checks = [noc_reset.Check(True, "reset rises at 4.5004 us"),
               noc_reset.Check(passed, "rst pulse 3.6005 us to 4.2005 us caught")]
-    monkeypatch.setattr(noc_reset, "run_reset", lambda *args: (checks, 20.0))
-    assert noc_reset.main([SPEC, "--noc", "x", "--out", str(tmp_path)]) == status
-    printed = capsys.readouterr().out
-    assert "rst pulse 3.6005 us to 4.2005 us caught" in printed
-    assert f"2 checks, {0 if passed else 1} missed" in printed
+    clean = [noc_reset.Check(True, "reset rises at 4.5004 us")]
+    # a miss at either corner sets the status, in both orders
+    for results in ([("tt", checks, 20.0), ("ss", clean, 21.0)],
+                    [("tt", clean, 20.0), ("ss", checks, 21.0)]):
+        monkeypatch.setattr(noc_reset, "run_reset", lambda *args, results=results: results)
+        assert noc_reset.main([SPEC, "--noc", "x", "--out", str(tmp_path)]) == status
+        printed = capsys.readouterr().out
+        assert "rst pulse 3.6005 us to 4.2005 us caught" in printed
+        assert f"2 checks, {0 if passed else 1} missed" in printed
+        assert "1 checks, 0 missed" in printed
 
 
 def test_unreadable_reset_run_exits_2(tmp_path, monkeypatch):

@@ -19,6 +19,20 @@ def test_ota_wiring_on_its_nodes():
     assert wiring.capacitors(2) == wiring.capacitors(1)
 
 
+def test_rc_extraction_folds_pieces_into_nets():
+    # the pieces' resistors are left out, and a capacitor within one net drops
+    plain = extracted_wiring.load(CASES / "ota.spice", None)
+    split = extracted_wiring.load(CASES / "ota_rc.spice", None)
+    assert sorted(split.ota) == sorted(plain.ota)
+    assert split.capacitors(1) == plain.capacitors(1)
+
+
+def test_rc_piece_of_a_stray_net_fails(tmp_path):
+    path = _edited(tmp_path, "ota_rc.spice", "Cw2 inn__t6 inp", "Cw2 nowhere__t9 inp")
+    with pytest.raises(extracted_wiring.StrayError, match="net 'nowhere' has no device or pin"):
+        extracted_wiring.load(path, None)
+
+
 def test_array_wiring_follows_the_phase():
     wiring = extracted_wiring.load(None, CASES / "cap_array.spice")
     # phase 1: l is on vout, a and b on vcm
@@ -52,11 +66,15 @@ def _edited(tmp_path, name, old, new):
     ("Cw0 f2 out 1.5e-14", "Cw0 f2 out nan", "'nan' is not positive"),
     ("Cw0 f2 out 1.5e-14", "Cw0 f2 out -1.5e-14", "'-1.5e-14' is not positive"),
     ("Cw0 f2 out 1.5e-14", "Cw0 f2 out 0", "'0' is not positive"),
-    ("Cw0 f2 out 1.5e-14", "Cw0 f2 out", "not a device or a capacitor"),
-    ("Cw0 f2 out 1.5e-14", "R0 f2 out 100", "not a device or a capacitor"),
+    ("Cw0 f2 out 1.5e-14", "Cw0 f2 out", "not a device, a resistor or a capacitor"),
+    ("Cw0 f2 out 1.5e-14", "R0 f2 out", "not a device, a resistor or a capacitor"),
+    ("Cw0 f2 out 1.5e-14", "R0 f2 out 0", "resistance '0' is not positive"),
+    ("Cw0 f2 out 1.5e-14", "R0 f2 out 1k", "resistance '1k' is not a number"),
+    ("Cw0 f2 out 1.5e-14", "L0 f2 out 1e-9", "not a device, a resistor or a capacitor"),
     ("Cw0 f2 out 1.5e-14", "Cw0 f2 out\n+ 1.5e-14", "a continued line"),
-    ("Cw0 f2 out 1.5e-14", "Cw0 f3 out 1.5e-14", "net 'f3' is not one of the network's"),
-    ("Cw0 f2 out 1.5e-14", "Cw0 vg out 1.5e-14", "net 'vg' is not one of the network's"),
+    ("Cw0 f2 out 1.5e-14", "Cw0 f3 out 1.5e-14", "net 'f3' has no device or pin of ota"),
+    ("Cw0 f2 out 1.5e-14", "X2 vg out vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\nCw0 vg out 1.5e-14",
+     "net 'vg' is not one of the network's"),
     (".subckt ota vdd", ".subckt opamp vdd", "expected one .subckt ota, found \\['opamp'\\]"),
     ("vss ibias inp inn out", "vss ibias inn inp out", "expected vdd vss ibias inp inn out"),
     (".ends ota", "", "has no .ends"),
@@ -68,7 +86,7 @@ def test_garbled_ota_netlist_fails(tmp_path, old, new, words):
 
 def test_unknown_array_net_fails(tmp_path):
     path = _edited(tmp_path, "cap_array.spice", "Cw0 b vss", "Cw0 c vss")
-    with pytest.raises(extracted_wiring.StrayError, match="net 'c' is not one of the network's"):
+    with pytest.raises(extracted_wiring.StrayError, match="net 'c' has no device or pin"):
         extracted_wiring.load(None, path)
 
 

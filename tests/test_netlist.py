@@ -226,9 +226,28 @@ def test_missing_schematic(stand_in, tmp_path):
         netlist.netlist(tmp_path / "none.sch", tmp_path / "out")
 
 
-def test_missing_xschem_folder(stand_in, monkeypatch, tmp_path):
-    monkeypatch.setenv("HOME", str(tmp_path / "empty_home"))
-    with pytest.raises(NetlistError, match=r"\.xschem is missing"):
+def test_fresh_home_gets_xschem_folder(stand_in, monkeypatch, tmp_path):
+    home = tmp_path / "fresh_home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    monkeypatch.setenv("MODE", "whole")
+    netlist.netlist(stand_in, tmp_path / "out", subckt=True)
+    assert (home / ".xschem").is_dir()
+
+
+def test_missing_home(stand_in, monkeypatch, tmp_path):
+    monkeypatch.setenv("HOME", str(tmp_path / "no_home"))
+    with pytest.raises(NetlistError, match=r"HOME \(.*no_home\) is not a folder"):
+        netlist.netlist(stand_in, tmp_path / "out")
+    assert not (tmp_path / "no_home").exists()
+
+
+def test_xschem_folder_is_a_file(stand_in, monkeypatch, tmp_path):
+    home = tmp_path / "odd_home"
+    home.mkdir()
+    (home / ".xschem").write_text("")
+    monkeypatch.setenv("HOME", str(home))
+    with pytest.raises(NetlistError, match=r"\.xschem cannot be made"):
         netlist.netlist(stand_in, tmp_path / "out")
 
 

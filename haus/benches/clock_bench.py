@@ -241,7 +241,10 @@ def check_dut(path):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: netlist missing")
-    heads = [words for words in (line.split() for line in _statements(path.read_text()))
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise BenchError(f"{path}: netlist is empty")
+    heads = [words for words in (line.split() for line in _statements(text))
              if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == CELL]
     if len(heads) != 1:
         raise BenchError(f"{path}: {len(heads)} .subckt {CELL} blocks, expected one")
@@ -289,6 +292,7 @@ def stage(folder, corner, name, deck, noc, data):
 
 def run_gaps(corners, noc, folder, workers=None):
     """Gap bench at every corner; returns the rows of measured.csv and the run times."""
+    check_dut(noc)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = testbench(GAP_BENCH, folder)

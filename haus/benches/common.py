@@ -131,10 +131,18 @@ def _copy(source, target):
 def stage(folder, corner, name, deck, netlists, stale=()):
     """Fills a run folder with the files that the testbench netlist includes.
 
-    netlists maps each file name of the run folder to its source. The data
-    files named in stale are removed first, so that an earlier run's data is
-    never read as this run's.
+    netlists maps each file name of the run folder to its source. Every source
+    is looked for before the folder is touched. The data files named in stale
+    are removed first, so that an earlier run's data is never read as this
+    run's.
     """
+    control = BENCHES / f"{name}.control"
+    for source in netlists.values():
+        if not Path(source).is_file():
+            raise BenchError(f"{source}: netlist missing")
+    if not control.is_file():
+        raise BenchError(f"{control}: control script missing")
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for data in stale:
@@ -142,7 +150,7 @@ def stage(folder, corner, name, deck, netlists, stale=()):
     (folder / "corner.spice").write_text(corner.header())
     for target, source in netlists.items():
         _copy(source, folder / target)
-    _copy(BENCHES / f"{name}.control", folder / f"{name}.control")
+    _copy(control, folder / f"{name}.control")
     return deck, folder, f"{name}.spice"
 
 

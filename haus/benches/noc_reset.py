@@ -3,14 +3,16 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .. import netlist, ngspice, spec
-from .clock_bench import stage, testbench
+from .clock_bench import check_dut, stage, testbench
 from .common import (BenchError, corner_param, crossings, limits_path, ns, read_table, run_rows,
                      select_corners, timed, us)
 
@@ -349,15 +351,23 @@ def read_record(folder, log_text, vdd, period):
     return build_record(table[:, 0], nets, vdd, period)
 
 
-def run_reset(corner, noc, folder):
-    """The reset bench at one corner; returns its checks and run time."""
+def run_reset(corners, noc, folder, workers=None):
+    """The reset bench at each corner; returns (corner, checks, run time) for each."""
+    check_dut(noc)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = testbench(RESET_BENCH, folder)
-    job = stage(folder / corner.name, corner, RESET_BENCH, deck, noc, RESET_DATA)
-    log, seconds = timed(job)
-    record = read_record(job[1], log, corner.vdd, 1 / corner_param(corner, "fclk"))
-    return check(record), seconds
+    jobs = [stage(folder / corner.name, corner, RESET_BENCH, deck, noc, RESET_DATA)
+            for corner in corners]
+    workers = workers or len(os.sched_getaffinity(0)) or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(timed, jobs))
+
+    results = []
+    for corner, (_, run_folder, _), (log, seconds) in zip(corners, jobs, done):
+        record = read_record(run_folder, log, corner.vdd, 1 / corner_param(corner, "fclk"))
+        results.append((corner.name, check(record), seconds))
+    return results
 
 
 # ----------------------------------------------------------------------
@@ -369,25 +379,28 @@ def main(argv=None):
                                      description="reset and leak gating of the clock generator")
     parser.add_argument("spec", help="spec file; names the limits file and its corners")
     parser.add_argument("--noc", required=True, help="nonoverlap_clock netlist")
-    parser.add_argument("--out", required=True, help="folder of the run")
-    parser.add_argument("--corner", default="tt", help="corner of the run (default tt)")
+    parser.add_argument("--out", required=True, help="folder of the runs")
+    parser.add_argument("--corners", help="comma-separated corners (default: all of the lock)")
+    parser.add_argument("--jobs", type=int,
+                        help="ngspice runs at a time (default: the cores this process may use)")
     args = parser.parse_args(argv)
 
     try:
         loaded = spec.load(args.spec)
-        if "," in args.corner:
-            raise BenchError(f"one corner expected, not {args.corner}")
-        corner = select_corners(limits_path(loaded), args.corner)[0]
-        checks, seconds = run_reset(corner, Path(args.noc), Path(args.out))
+        corners = select_corners(limits_path(loaded), args.corners)
+        results = run_reset(corners, Path(args.noc), Path(args.out), args.jobs)
     except (BenchError, ngspice.SimulationError, netlist.NetlistError, spec.SpecError) as error:
         print(f"noc-reset: {error}", file=sys.stderr)
         return 2
 
-    for found in checks:
-        print(f"noc-reset: {'ok  ' if found.passed else 'MISS'} {found.text}")
-    missed = sum(1 for found in checks if not found.passed)
-    print(f"noc-reset: {corner.name} {RESET_BENCH} {seconds:.1f} s, {len(checks)} checks, "
-          f"{missed} missed")
+    missed = 0
+    for corner, checks, seconds in results:
+        for found in checks:
+            print(f"noc-reset: {corner:3} {'ok  ' if found.passed else 'MISS'} {found.text}")
+        misses = sum(1 for found in checks if not found.passed)
+        print(f"noc-reset: {corner:3} {RESET_BENCH} {seconds:.1f} s, {len(checks)} checks, "
+              f"{misses} missed")
+        missed += misses
     return 1 if missed else 0
 
 

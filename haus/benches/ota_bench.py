@@ -28,7 +28,7 @@ LOOP_VOLTAGE    = "tb_ota_loop_voltage.txt"
 LOOP_CURRENT    = "tb_ota_loop_current.txt"
 
 # wrdata writes a complex vector as two columns under one name
-DC_COLUMNS      = ("v-sweep", "v(out)", "i(vdd)")
+DC_COLUMNS      = ("sweep", "v(out)", "i(vdd)")
 VOLTAGE_COLUMNS = ("frequency", "v(vg1)", "v(vg1)", "v(inn1)", "v(inn1)",
                    "v(vg2)", "v(vg2)", "v(inn2)", "v(inn2)")
 CURRENT_COLUMNS = ("frequency", "i(vinj1)", "i(vinj1)", "i(vprobe1)", "i(vprobe1)",

@@ -118,6 +118,7 @@ def _unit(line, where):
     if not found:
         raise ModelError(f"{where}: cannot read the device line {line[:60]!r}")
     top, bottom, model, rest = found.groups()
+    top, bottom = extracted_wiring.net_of(top), extracted_wiring.net_of(bottom)
     if model != MODEL:
         raise ModelError(f"{where}: device {model!r} is not a {MODEL}")
     _net(top, where)

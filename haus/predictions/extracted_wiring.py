@@ -6,7 +6,9 @@
 # one C line for each pair of nets that the wiring couples. These are read
 # here and placed on the nodes of haus's small-signal network, so that the
 # sizing and the predictions count the layout's wiring as the extracted
-# benches see it.
+# benches see it. In an RC extraction a net is split into pieces (NET__*)
+# joined by resistors; the pieces are folded back into their net and the
+# resistors are left out of the network.
 
 import math
 import re
@@ -30,6 +32,7 @@ ARRAY_NETS = {
 ARRAY_PINS = ("vg", "vout", "a", "b", "l", "vcm", "vss")
 
 CAPACITOR = re.compile(r"^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+RESISTOR  = re.compile(r"^[Rr]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 class StrayError(Exception):
@@ -39,9 +42,11 @@ class StrayError(Exception):
 def read(path, cell, pins):
     """Capacitors (a, b, F) of one cell's extracted netlist, checked against its pins.
 
-    Device lines (X) are passed over; any other element, a capacitor that is
+    Device lines (X) are passed over, and so are the resistors of an RC extraction, whose
+    pieces of a net are read as the net. Any other element, a capacitor or resistor that is
     not two nets and a number in plain or e notation, a net that the cell does not know or a
-    value that is not a positive number fails.
+    value that is not a positive number fails. So does a capacitor on a net that no device
+    terminal and no pin touches: such a net is not in the cell.
     """
     path = Path(path)
     if not path.is_file():
@@ -57,24 +62,55 @@ def read(path, cell, pins):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise StrayError(f"{path}: .subckt {cell} has no .ends")
     capacitors = []
+    touched = set(pins)
+    wired = []
     for number, line in enumerate(lines, 1):
         if line.startswith("+"):
             raise StrayError(f"{path}:{number}: a continued line is not read here")
     for number, line in enumerate(lines, 1):
-        if not line or line[0] in "*." or line[0] in "Xx":
+        if not line or line[0] in "*.":
             continue
-        found = CAPACITOR.match(line)
+        if line[0] in "Xx":
+            touched.update(map(net_of, terminals(line)))
+            continue
+        found = (RESISTOR if line[0] in "Rr" else CAPACITOR).match(line)
         if not found:
-            raise StrayError(f"{path}:{number}: not a device or a capacitor: {line[:60]}")
+            raise StrayError(f"{path}:{number}: not a device, a resistor or a capacitor: "
+                             f"{line[:60]}")
         a, b, text = found.groups()
+        quantity = "resistance" if line[0] in "Rr" else "capacitance"
         try:
             value = float(text)
         except ValueError:
-            raise StrayError(f"{path}:{number}: capacitance {text!r} is not a number") from None
+            raise StrayError(f"{path}:{number}: {quantity} {text!r} is not a number") from None
         if not (math.isfinite(value) and value > 0):
-            raise StrayError(f"{path}:{number}: capacitance {text!r} is not positive")
-        capacitors.append((a, b, value))
+            raise StrayError(f"{path}:{number}: {quantity} {text!r} is not positive")
+        a, b = net_of(a), net_of(b)
+        if line[0] in "Rr":
+            touched.update((a, b))
+            continue
+        if a != b:
+            capacitors.append((a, b, value))
+        wired.append((number, line, a, b))
+
+    # nets of capacitors alone
+    for number, line, a, b in wired:
+        for net in (a, b):
+            if net not in touched:
+                raise StrayError(f"{path}:{number}: {line}: net {net!r} has no device or pin "
+                                 f"of {cell}")
     return capacitors
+
+
+def net_of(node):
+    """The net of a piece of an RC extraction: vdd__label0xt240 is a piece of vdd."""
+    return node.split("__", 1)[0]
+
+
+def terminals(line):
+    """Nets of a device line: the words between its name and its subcircuit."""
+    nodes = [word for word in line.split()[1:] if "=" not in word]
+    return nodes[:-1]
 
 
 def _place(capacitors, nets, where):

@@ -10,7 +10,6 @@ from pathlib import Path
 
 from .. import ngspice
 from ..predictions import clock_gap
-from ..views.parameter_files import GENERATED, magic_parameters, param_include
 from . import gmid, ota, unit_capacitor
 
 UNITS     = {**ota.UNITS, **clock_gap.UNITS}
@@ -121,6 +120,7 @@ def predictions_csv(rows):
 
 
 def sizing_json(sizing, spec_name, tables_folder, closing, window, step):
+    from ..views.parameter_files import GENERATED
     return json.dumps({
         "generated": GENERATED.format(spec=spec_name),
         "tables": str(tables_folder),
@@ -248,6 +248,14 @@ def gap_rows(delays, where, wiring=None):
         raise StepError(str(error)) from None
 
 
+def check_delays(delays, closing):
+    """The closing run writes the chip's predictions.csv, which compare checks against the
+    clock benches, so it must carry the clock gap."""
+    if closing and delays is None:
+        raise StepError("the closing run needs --delays, the delay table of the delay-element "
+                        "study, for the clock gap in its predictions.csv")
+
+
 def run(spec, tables_folder, out, measure=None, wiring=None, delays=None):
     """Size, close with one simulation, predict and write every view of the step.
 
@@ -256,10 +264,17 @@ def run(spec, tables_folder, out, measure=None, wiring=None, delays=None):
     (haus.predictions.extracted_wiring.Strays) is the extracted wiring of
     what that run simulates, which the closing ratio then counts as it
     scales the OTA. delays is the delay-element study's table, from which
-    the clock gap is predicted.
+    the clock gap is predicted; the closing run needs it.
     """
+    # The views need jinja2, which haus predict does not, so they are imported here and
+    # before any work.
+    from ..views.parameter_files import magic_parameters, param_include
+
+    check_delays(delays, measure is not None)
     unit = unit_capacitor.size_unit(spec)
     where = conditions(spec, unit)
+    # the gap first, so that a bad delay table costs no sizing or simulation
+    gaps = gap_rows(delays, where)
     window, step, row_step = timing(spec)
     tables = load_tables(tables_folder, list(where))
     first = ota.size(tables, where, rules(spec, window, step))
@@ -279,7 +294,7 @@ def run(spec, tables_folder, out, measure=None, wiring=None, delays=None):
                    "ugf_needed_hz": first.ugf_needed, "ugf_measured_hz": measured,
                    "ratio": ratio,
                    "wiring_ff": round(wiring.total() * 1e15, 3) if wiring is not None else 0.0}
-    rows = ota.predict(sizing, tables, where, window, row_step) + gap_rows(delays, where)
+    rows = ota.predict(sizing, tables, where, window, row_step) + gaps
 
     name = spec.path.as_posix()
     files = {

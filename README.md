@@ -27,6 +27,20 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
 listed in `signoff/pending`, and nothing is signed off while that list holds a row.
 `make CHIP=membrane_250k` does the same for the second chip.
 
+### 1.1 What signoff does not judge here
+
+A `SIGNOFF PASS` or `SIGNOFF OPEN` says nothing about the points below, as `signoff help drawn`,
+`signoff help spec` and `signoff help checks` describe them.
+
+- Antenna rules are not run. The drc check of a drawn layout judges the kit's rules with
+  antennas left aside.
+- Density is judged only on a cell marked as a finished tile (`density = true` in its entry),
+  and no cell of `signoff/membrane.toml` or `signoff/membrane_250k.toml` is so marked.
+- Mismatch is simulated only for a row that asks for samples (`samples = N`), on that row's
+  bench. The one such row, `weight_mismatch` (40 samples, 3 sigma), has no bench yet (pending
+  row `membrane*:spec:weight_mismatch`), so no mismatch run is made in signoff. The matching
+  study (`make matching`) runs the kit's mismatch on the unit's ratio outside signoff.
+
 ## 2 Tools
 
 The project needs the tools below on the PATH, with the sky130A kit under `$PDK_ROOT`.
@@ -37,7 +51,7 @@ The project needs the tools below on the PATH, with the sky130A kit under `$PDK_
 | magic | layouts from Tcl, with the kit's device generators, and extraction in signoff |
 | netgen | LVS in signoff |
 | ngspice | gm/ID tables, the OTA and clock benches, the closing run of the sizing, the matching and delay-element studies |
-| xschem | netlists of the OTA and clock schematics and of their testbenches (it wants a `~/.xschem` folder) |
+| xschem | netlists of the OTA and clock schematics and of their testbenches (it wants a `~/.xschem` folder, which `haus netlist` makes in a fresh HOME) |
 | python3 with klayout | the haus package and `haus check-layout` |
 
 ## 3 Commands
@@ -63,7 +77,7 @@ a refused input or any other error, which is reported on one line without a trac
 | `haus ota-bench SPEC --ota X --cap-array Y --out DIR` | DC and loop-gain benches of the OTA at every corner; writes `measured.csv` |
 | `haus clock-bench SPEC --noc N --out DIR` | the clock generator's least and greatest gap at every corner; writes `measured.csv` and fails where a gap row is missed |
 | `haus noc-reset SPEC --noc N --out DIR` | rst and leak_en toggled in each phase at tt; fails where reset, the phase-1 hold or the leak gating acts out of turn |
-| `haus compare PREDICTIONS LABEL=MEASURED[,MEASURED]...` | each figure against its prediction with the tolerances of architecture table 3.3; fails on any miss |
+| `haus compare PREDICTIONS LABEL=MEASURED[,MEASURED]...` | each figure against its prediction with the tolerances of section 3.1; fails on any miss |
 | `python3 -m haus.studies.delay_element --out DIR` | the delay-element study: delays, levels and current of each element at every corner and crossing, and the element chosen |
 | `haus array-predict SPEC --array NETLIST --out CSV [--gate FIGURE]` | weight and leak decay of the array with its wiring at the nominal, high and low cap sets, and each coupling's share; fails (status 1) when the wiring moves the weight by more than 0.05 % or the decay by more than 5 % of L, for the figures given by `--gate` (`weight`, `decay`; both by default) |
 | `python3 -m haus.studies.array_study SPEC --schematic X --extracted Y --out DIR` | the array study: both netlists in an ideal integrator in ngspice against `haus array-predict`; writes `measured.csv` |
@@ -73,8 +87,41 @@ The make targets run the steps one by one, for the chip that `CHIP` names (`memb
 default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check-layout`,
 `first` (first sizing, drawn and extracted), `size`, `netlists`, `ota`, `clock`, `layout`,
 `extract`, `predictions`, `ota-benches`, `clock-benches`, `noc-reset`, `compare`, `matching`,
-`metal5-coupling`, `array-predict` (with `ARRAY_GATE`, the figures that set its status),
-`array-study`, `signoff` and `pending` (the open rows of signoff/pending).
+`array-predict` (with `ARRAY_GATE`, the figures that set its status), `array-study`, `signoff`
+and `pending` (the open rows of signoff/pending).
+
+`make metal5-coupling` (`studies/metal5_coupling/metal5_coupling.py`) is a record of the first
+array, the one signed off before the redraw of commit 01b079b, and not a working command. It
+paints a metal5 wire across the middle row of the array, and a metal5 shield over the whole
+array, and extracts their coupling to each net. The current array leads vg, b and l out on metal5 lanes of its own,
+which such a wire would join, so the script refuses any array whose Magic files draw metal5 and
+stops with `already draws metal5, so a probe wire would join its lanes` (exit status 1). The
+figures of the first array, recorded at commit 5b9d470, are given in doc/design_review.rst,
+section 2.
+
+### 3.1 Comparison tolerances
+
+`haus compare` reads files of four columns (`figure,corner,value,unit`): the predictions
+(`predictions.csv` of `haus size`, `predictions_extracted.csv` of `haus predict`) and the
+`measured.csv` files of the benches. Every predicted figure must be measured at the same corner
+in the same unit, and a figure that is measured but never predicted is refused. The deviation
+is the measured value less the predicted one, in the figure's unit for an absolute tolerance
+and as a fraction of the prediction for a relative one. The largest deviation over the measured
+netlists must lie within the tolerance on either side, as given in the table below (the
+`TOLERANCES` of `haus/predictions/compare.py`).
+
+| figure | unit | tolerance |
+|---|---|---|
+| `ota.gain_db` | dB | 3 dB |
+| `ota.ugf1_hz`, `ota.ugf2_hz` | Hz | 25 % of the prediction |
+| `ota.pm1_deg`, `ota.pm2_deg` | deg | 10 deg |
+| `ota.swing_low_v`, `ota.swing_high_v` | V | 0.05 V |
+| `ota.current_ua` | uA | 15 % of the prediction |
+| `clock.gap_min_ns`, `clock.gap_max_ns` | ns | 30 % of the prediction |
+
+`ota.settling_pct` and `ota_input_quarter.settling_pct` are predicted only, because no bench that
+`haus compare` reads measures them. They are listed as prediction only, and a measured file that
+holds them is refused.
 
 ## 4 Layout of the repository
 
@@ -126,6 +173,31 @@ target that runs it. The top level holds the command and what every step uses.
 | `studies/array_study.py` | the array in an ideal integrator against its charge model | `make array-study` |
 | `studies/matching.py` | the ratio sigma against a mismatch run | `make matching` |
 | `views/parameter_files.py` | the `.param` include and the Magic parameter file, from `views/templates/` | `haus size` |
+
+### 4.2 Results
+
+Every result is written under `build/`, in the places given in the table below, where CHIP is
+the chip that `CHIP` names and NAME the signoff configuration's name (`membrane` or
+`membrane_250k`).
+
+| path | make target | contents |
+|---|---|---|
+| `build/tables/` | `tables` | gm/ID tables of both devices at every corner and crossing of the lock (`*.npz`) and their runs in `runs/`, for both chips |
+| `build/delay_element/` | `delay-element` | `delays.csv`, which the sizing and the predictions read, `choice.txt` and one run folder for each corner and crossing |
+| `build/CHIP/cap_array/` | `emit`, `array` | the array's Magic Tcl, netlist and placement (`cap_array.json`), and `cap_array.gds` with its `magic.log` |
+| `build/CHIP/first/` | `first` | the first sizing pass (`membrane.param`, `sizing.json`, `predictions.csv`), its OTA in `ota/` and the extraction in `extracted/ota.spice` |
+| `build/CHIP/` | `size` | the closed sizing: `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv`, with the closing run in `closing/` |
+| `build/CHIP/ota/`, `build/CHIP/nonoverlap_clock/` | `netlists`, `ota`, `clock` | netlists (`ota_lvs.spice`, `nonoverlap_clock.spice`) and layouts (`ota.gds`, `nonoverlap_clock.gds`) |
+| `build/CHIP/extracted/` | `extract` | `cap_array.spice`, `ota.spice` and `nonoverlap_clock.spice`, written by `signoff extract` |
+| `build/extraction/CHIP/` | `extract`, `first` | signoff's logs of each extraction, in `cap_array/`, `first/`, `ota/` and `nonoverlap_clock/` |
+| `build/CHIP/predictions_extracted.csv` | `predictions` | the predictions of `haus predict`, with the extracted wiring |
+| `build/CHIP/ota_bench/{schematic,extracted}/measured.csv` | `ota-benches` | the OTA's figures, beside the testbenches and one run folder for each corner |
+| `build/CHIP/clock_bench/{schematic,extracted}/measured.csv` | `clock-benches` | the clock gap, beside the testbench and one run folder for each corner |
+| `build/CHIP/noc_reset/` | `noc-reset` | the reset testbench and its run folder at tt (the checks are printed only) |
+| `build/CHIP/array_study/measured.csv` | `array-study` | the array study's figures, with a run folder for each netlist and cap set |
+| `build/CHIP/array_study/predicted.csv` | `array-predict` | the charge model's figures and every coupling's share |
+| `build/matching/` | `matching` | `unit.json` and the `tt` and `tt_mm` run folders |
+| `build/signoff/NAME/report.json` | `signoff` | the verdict, figures and checks with their items, beside each tool's script, command line and log; every run empties the folder first |
 
 ## 5 CI time
 
