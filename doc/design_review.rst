@@ -70,9 +70,9 @@ not built yet names the part of the project that will build it.
      - ``tests/test_ota.py::test_sizing_keeps_its_rules`` (width and gm/ID of the pair, both
        chips) and ``test_the_quarter_variant_misses_the_settling_row_at_ss`` (the sizing from
        the tables). ``make CHIP=membrane compare`` writes the variant's prediction at every
-       corner: with the extracted wiring of the closed sizing it is 0.197 % at ss on the first
-       chip, inside the row's 0.2 %, and 0.229 % on the second (doc/ota.rst, section 4), so the
-       finding stays open for the first chip. The fault's run needs the settling bench, not
+       corner: with the extracted wiring of the closed sizing it is 0.232 % at ss on the first
+       chip, past the row's 0.2 %, and 0.198 % on the second, inside it (CI run of commit
+       9d4294d, doc/ota.rst, section 4), so the finding stays open for the second chip. The fault's run needs the settling bench, not
        built yet.
    * - 6
      - The noise row needs 113 cycles at a 0.3 ns step, which is 66 to 99 minutes on one core.
@@ -98,8 +98,8 @@ not built yet names the part of the project that will build it.
        compare``, whose ``haus ota-bench`` fails where the least DC gain over 0.4 V to 1.4 V is
        below 60 dB at any corner, on the schematic and on the extraction
        (``tests/test_ota_bench.py::test_gain_just_below_the_rule_is_a_miss``). It measured
-       62.8 dB at ss extracted on the first chip and 67.4 dB on the second (doc/ota.rst,
-       section 3). Not built yet: the model_tracking rows and the model's budget report (the
+       62.7 dB at ss extracted on the first chip and 67.2 dB on the second (CI run of commit
+       9d4294d, doc/ota.rst, section 3). Not built yet: the model_tracking rows and the model's budget report (the
        Verilog-A model).
    * - 9
      - Only four of the eight phase nets were labelled in the top cell, so under a layout fault

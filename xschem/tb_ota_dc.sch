@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_ota_dc: open-loop DC sweep of the OTA} -420 -420 0 0 0.5 0.5 {}
+T {tb_ota_dc: open-loop transfer curve of the OTA} -420 -420 0 0 0.5 0.5 {}
 T {inp at vcm, inn ramped from vcm + Vsweep by Esweep over 20 s of Vramp, out loaded by cload} -420 -370 0 0 0.3 0.3 {}
 T {ibias is fed from the vdd source, so i(Vdd) counts it} -420 -340 0 0 0.3 0.3 {}
 N 200 -40 140 -40 {lab=inn}

@@ -3,7 +3,7 @@
 haus (Hand Analysis Up to Silicon) sizes switched-capacitor cells on the SKY130 1.8 V devices
 from one spec file and writes their schematics, layouts and hand-over views. Its first block is
 the membrane integrator of an SC neuron. This release builds three cells of the membrane from
-`specs/membrane.toml` and signs them off in DRC, LVS and extraction: the common-centroid MIM
+`specs/membrane.toml` and signs them off in DRC, LVS and extraction with wire resistance: the common-centroid MIM
 capacitor array (`cap_array`), the folded-cascode OTA (`ota`), sized from gm/ID tables of the
 kit, and the non-overlapping clock generator (`nonoverlap_clock`), whose delay element was
 chosen by a study. The OTA and the clock generator are checked against haus's predictions on
@@ -25,7 +25,31 @@ benches and the clock generator's gap bench on the schematics and on the extract
 them with haus's predictions, and then runs `signoff run signoff/membrane.toml`. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is
 listed in `signoff/pending`, and nothing is signed off while that list holds a row.
-`make CHIP=membrane_250k` does the same for the second chip.
+`make CHIP=membrane_250k` does the same for the second chip. signoff writes its verdict,
+figures and checks to `build/signoff/NAME/report.json` (NAME is `membrane` or
+`membrane_250k`).
+
+The verdict today is `SIGNOFF OPEN` for both chips: drc, lvs, pex and the planted faults pass
+for the array, the OTA and the clock generator, and the spec rows stay open because the
+membrane cell and its benches are not built (CI run of commit 9d4294d, section 5).
+
+Every cell is extracted with resistance (`parasitics = "rc"`). signoff keeps every contact
+node, which leaves tens of thousands of resistors on vdd and vss, so the benches of the OTA and
+the clock generator run on the RC netlist with the pieces of vdd and vss joined
+(`haus merge-supply`, in `build/CHIP/merged/`). `make full-rc` runs the same benches at tt on
+the full RC netlists, outside CI, and both stand in `signoff/pending` as `tool:` rows with
+their costs (doc/ota.rst, section 7, and doc/nonoverlap_clock.rst, section 7).
+
+`make` runs fewer steps than `.ci/run`. CI also runs the second chip, the reset bench of the
+clock generator, the array study and the array's wiring check, and the matching study, which
+are run by hand with
+
+    make CHIP=membrane noc-reset array-study array-predict ARRAY_GATE=weight
+    make CHIP=membrane_250k layout check-layout compare array-study array-predict
+    make matching
+
+where `ARRAY_GATE=weight` leaves the first chip's leak decay target, which is not met
+(`haus:array:leak_wiring`), printed but not gating.
 
 ### 1.1 What signoff does not judge here
 
@@ -74,9 +98,10 @@ a refused input or any other error, which is reported on one line without a trac
 | `haus size SPEC --ota-netlist X --array Y --delays D --out DIR` | the sizing closed by one loop-bench run at ss on the netlists X and Y, their wiring counted; writes `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv`, with the clock gap predicted from the delay table D |
 | `haus predict SPEC --sizing J --ota-netlist X --array Y --clock-netlist N --delays D --out CSV` | the predictions of a drawn sizing with the wiring of its extraction, the clock gap with the wiring of the extracted clock generator N |
 | `haus netlist SCH --out DIR` | an xschem netlist, with the `.param` include substituted for LVS |
-| `haus ota-bench SPEC --ota X --cap-array Y --out DIR` | DC and loop-gain benches of the OTA at every corner; writes `measured.csv` |
+| `haus ota-bench SPEC --ota X --cap-array Y --out DIR` | open-loop transfer curve (on a slow ramp, doc/ota.rst, section 5) and loop-gain benches of the OTA at every corner; writes `measured.csv` |
 | `haus clock-bench SPEC --noc N --out DIR` | the clock generator's least and greatest gap at every corner; writes `measured.csv` and fails where a gap row is missed |
-| `haus noc-reset SPEC --noc N --out DIR` | rst and leak_en toggled in each phase at tt; fails where reset, the phase-1 hold or the leak gating acts out of turn |
+| `haus noc-reset SPEC --noc N --out DIR` | rst and leak_en toggled in each phase at every corner; fails where reset, the phase-1 hold or the leak gating acts out of turn |
+| `haus merge-supply NETLIST --out FILE` | an RC extraction with the pieces of vdd and vss joined into one node each, and the resistors between them dropped; refuses a netlist with no resistor on them |
 | `haus compare PREDICTIONS LABEL=MEASURED[,MEASURED]...` | each figure against its prediction with the tolerances of section 3.1; fails on any miss |
 | `python3 -m haus.studies.delay_element --out DIR` | the delay-element study: delays, levels and current of each element at every corner and crossing, and the element chosen |
 | `haus array-predict SPEC --array NETLIST --out CSV [--gate FIGURE]` | weight and leak decay of the array with its wiring at the nominal, high and low cap sets, and each coupling's share; fails (status 1) when the wiring moves the weight by more than 0.05 % or the decay by more than 5 % of L, for the figures given by `--gate` (`weight`, `decay`; both by default) |
@@ -86,7 +111,9 @@ a refused input or any other error, which is reported on one line without a trac
 The make targets run the steps one by one, for the chip that `CHIP` names (`membrane` by
 default, or `membrane_250k`): `tables`, `delay-element`, `emit`, `array`, `check-layout`,
 `first` (first sizing, drawn and extracted), `size`, `netlists`, `ota`, `clock`, `layout`,
-`extract`, `predictions`, `ota-benches`, `clock-benches`, `noc-reset`, `compare`, `matching`,
+`extract`, `merged` (the RC netlists with their supply pieces joined), `predictions`,
+`ota-benches`, `clock-benches`, `full-rc` (both benches at tt on the full RC netlists),
+`noc-reset`, `compare`, `matching`,
 `array-predict` (with `ARRAY_GATE`, the figures that set its status), `array-study`, `signoff`
 and `pending` (the open rows of signoff/pending).
 
@@ -165,6 +192,7 @@ target that runs it. The top level holds the command and what every step uses.
 | `benches/ota_bench.py` | DC and loop-gain benches of the OTA | `haus ota-bench`, the closing run of `haus size` |
 | `benches/clock_bench.py` | gap bench of the clock generator, and its testbench and run folders | `haus clock-bench` |
 | `benches/noc_reset.py` | reset and leak gating of the clock generator | `haus noc-reset` |
+| `benches/supply_merge.py` | the supply pieces of an RC extraction joined | `haus merge-supply` |
 | `predictions/clock_gap.py` | the clock gap from the element delays | `haus size`, `haus predict` |
 | `predictions/extracted_wiring.py` | wiring capacitances of extracted netlists on haus's nodes | `haus size`, `haus predict`, `haus array-predict` |
 | `predictions/array_predict.py` | weight and leak decay of the wired array | `haus array-predict` |
@@ -188,12 +216,14 @@ the chip that `CHIP` names and NAME the signoff configuration's name (`membrane`
 | `build/CHIP/first/` | `first` | the first sizing pass (`membrane.param`, `sizing.json`, `predictions.csv`), its OTA in `ota/` and the extraction in `extracted/ota.spice` |
 | `build/CHIP/` | `size` | the closed sizing: `membrane.param`, `membrane_params.tcl`, `sizing.json` and `predictions.csv`, with the closing run in `closing/` |
 | `build/CHIP/ota/`, `build/CHIP/nonoverlap_clock/` | `netlists`, `ota`, `clock` | netlists (`ota_lvs.spice`, `nonoverlap_clock.spice`) and layouts (`ota.gds`, `nonoverlap_clock.gds`) |
-| `build/CHIP/extracted/` | `extract` | `cap_array.spice`, `ota.spice` and `nonoverlap_clock.spice`, written by `signoff extract` |
+| `build/CHIP/extracted/` | `extract` | `cap_array.spice`, `ota.spice` and `nonoverlap_clock.spice`, the RC extractions written by `signoff extract` |
+| `build/CHIP/merged/`, `build/CHIP/first/merged/` | `merged`, `size` | `ota.spice` and `nonoverlap_clock.spice` with the supply pieces joined, which the extracted benches and the closing run use |
 | `build/extraction/CHIP/` | `extract`, `first` | signoff's logs of each extraction, in `cap_array/`, `first/`, `ota/` and `nonoverlap_clock/` |
 | `build/CHIP/predictions_extracted.csv` | `predictions` | the predictions of `haus predict`, with the extracted wiring |
 | `build/CHIP/ota_bench/{schematic,extracted}/measured.csv` | `ota-benches` | the OTA's figures, beside the testbenches and one run folder for each corner |
 | `build/CHIP/clock_bench/{schematic,extracted}/measured.csv` | `clock-benches` | the clock gap, beside the testbench and one run folder for each corner |
-| `build/CHIP/noc_reset/` | `noc-reset` | the reset testbench and its run folder at tt (the checks are printed only) |
+| `build/CHIP/{ota_bench,clock_bench}/full_rc/measured.csv` | `full-rc` | both benches at tt on the full RC netlists |
+| `build/CHIP/noc_reset/` | `noc-reset` | the reset testbench and one run folder for each corner (the checks are printed only) |
 | `build/CHIP/array_study/measured.csv` | `array-study` | the array study's figures, with a run folder for each netlist and cap set |
 | `build/CHIP/array_study/predicted.csv` | `array-predict` | the charge model's figures and every coupling's share |
 | `build/matching/` | `matching` | `unit.json` and the `tt` and `tt_mm` run folders |
@@ -203,24 +233,49 @@ the chip that `CHIP` names and NAME the signoff configuration's name (`membrane`
 
 CI must end within 60 minutes on two cores, so every ngspice run has one thread and the benches
 run two at a time on two cores. The table below gives the steps, as printed by `bash .ci/run`
-on a clean clone of commit cec8ec6 with an empty HOME, held to two cores by `taskset -c 0,1`
-(16 min 37 s in all). The membrane benches are not built yet, and their short forms of both
+on a clean clone of commit 9d4294d with an empty HOME, held to two cores by `taskset -c 0,1`
+(16 min 31 s in all). The membrane benches are not built yet, and their short forms of both
 chips must fit in what is left.
 
 | step | wall time, s |
 |---|---|
-| gm/ID tables and `make test` (695 tests and one expected failure) | 95 |
-| delay-element study, five corners and crossings | 133 |
-| membrane_250k: array, both sizing passes, layouts, extractions, OTA and clock benches, compare, array study | 344 |
-| membrane: the same, and the reset test of the clock generator | 395 |
-| matching study | 9 |
-| `signoff run` of membrane_250k | 5 |
-| package install, tool versions and `signoff run` of membrane, faults included | 16 |
-| total | 997 |
+| gm/ID tables and `make test` (737 tests and one expected failure) | 90 |
+| delay-element study, five corners and crossings | 123 |
+| membrane_250k: array, both sizing passes, layouts, RC extractions, OTA and clock benches, compare, array study | 439 |
+| membrane: the same, and the reset bench of the clock generator at every corner | 295 |
+| matching study | 8 |
+| `signoff run` of membrane_250k, faults included | 14 |
+| package install, tool versions and `signoff run` of membrane, faults included | 22 |
+| total | 991 |
 
-In that run the clock generator's gap bench took 7.2 s to 9.5 s a corner at 1 MHz and 16.0 s to
-20.7 s at 250 kHz, whose periods are four times as long at the same 2 ns maximum step.
+The benches of the extracted cells run on the RC netlists with the supply pieces joined, and
+cost as in the next table, in CPU s a corner on one thread, from the same run.
 
-Of each chip's time, the extracted DC bench is most: in the kit's hsa mode ngspice falls back to
-gmin stepping at every point of the sweep, 146 s to 166 s a corner on one thread for the first
-chip (doc/ota.rst, section 5).
+| bench | membrane | membrane_250k |
+|---|---|---|
+| OTA transfer curve, extracted | 2.7 to 2.9 | 1.9 to 2.5 |
+| OTA loop gain, extracted | 7.3 to 10.8 | 4.7 to 6.9 |
+| clock gap, schematic | 7.3 to 7.8 | 16.4 to 17.4 |
+| clock gap, extracted | 64.8 to 69.9 | 150.7 to 159.6 |
+| clock reset, schematic | 18.9 to 21.6 | not run |
+
+The second chip's clock period is four times as long at the same 2 ns maximum step. The table
+below gives each extracted cell's resistors and the cost of one of its benches at tt on the
+three netlists of the first chip (doc/ota.rst and doc/nonoverlap_clock.rst, section 7 of
+each). The full RC netlists are benched only by `make full-rc`.
+
+| cell | resistors (on vdd and vss) | bench | capacitance only, s | RC, supply joined, s | RC, full, s |
+|---|---|---|---|---|---|
+| ota | 64,171 (62,663) | transfer curve and loop gain | 6.7 | 9.9 | 1,906.6 |
+| nonoverlap_clock | 6,621 (6,088) | clock gap | 9.8 | 70.5 | 274.3 |
+| cap_array | 155 (121 on vss) | array study, six runs | 1.4 | used in full | 1.7 |
+
+The OTA's transfer curve was a DC sweep until commit 9d4294d, where ngspice fell back to gmin
+stepping at every point, 107.5 s to 163.4 s a corner extracted on the first chip. On a clean
+clone of commit d65b604 CI took 1,000 s, and 508 s with only the transfer curve moved onto a
+slow ramp (doc/ota.rst, section 5), both with capacitance-only extraction. The RC extraction
+and the reset bench at every corner then added the 483 s between that and the 991 s above,
+mostly in the extracted clock gap bench.
+
+`make` alone on a fresh clone with an empty HOME, held to four cores by `taskset -c 2-5`, took
+290 s for the first chip, from the tables to `signoff run` (commit 9d4294d).
