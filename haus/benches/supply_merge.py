@@ -3,27 +3,13 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
-from ..predictions.extracted_wiring import net_of
+from ..predictions.extracted_wiring import CAPACITOR, RESISTOR, element_value, net_of
 from .common import BenchError
 
 SUPPLIES = ("vdd", "vss")
-RESISTOR = re.compile(r"^[Rr]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-CAPACITOR = re.compile(r"^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-
-
-def _positive(path, number, text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{path}:{number}: {what} {text!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise BenchError(f"{path}:{number}: {what} {text!r} is not positive")
-    return value
 
 
 def merge(text, path, supplies=SUPPLIES):
@@ -60,7 +46,7 @@ def merge(text, path, supplies=SUPPLIES):
         if line[0] not in "RrCc" or not element:
             raise BenchError(f"{path}:{number}: not a device, resistor or capacitor: {line[:60]}")
         a, b, value = element.groups()
-        _positive(path, number, value, "resistance" if line[0] in "Rr" else "capacitance")
+        element_value(line, value, f"{path}:{number}", BenchError)
         resistors += line[0] in "Rr"
         a, b = rename(a), rename(b)
         if a == b:

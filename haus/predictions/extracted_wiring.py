@@ -78,13 +78,7 @@ def read(path, cell, pins):
             raise StrayError(f"{path}:{number}: not a device, a resistor or a capacitor: "
                              f"{line[:60]}")
         a, b, text = found.groups()
-        quantity = "resistance" if line[0] in "Rr" else "capacitance"
-        try:
-            value = float(text)
-        except ValueError:
-            raise StrayError(f"{path}:{number}: {quantity} {text!r} is not a number") from None
-        if not (math.isfinite(value) and value > 0):
-            raise StrayError(f"{path}:{number}: {quantity} {text!r} is not positive")
+        value = element_value(line, text, f"{path}:{number}")
         a, b = net_of(a), net_of(b)
         if line[0] in "Rr":
             touched.update((a, b))
@@ -100,6 +94,18 @@ def read(path, cell, pins):
                 raise StrayError(f"{path}:{number}: {line}: net {net!r} has no device or pin "
                                  f"of {cell}")
     return capacitors
+
+
+def element_value(line, text, where, error=StrayError):
+    """The value of a resistor or capacitor line, which must be a positive number."""
+    quantity = "resistance" if line[0] in "Rr" else "capacitance"
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {quantity} {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise error(f"{where}: {quantity} {text!r} is not positive")
+    return value
 
 
 def net_of(node):
