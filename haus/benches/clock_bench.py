@@ -3,10 +3,8 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +13,7 @@ import numpy as np
 from .. import netlist, ngspice, spec
 from . import common
 from .common import (XSCHEM, BenchError, corner_param, crossings, limits_path, ns, read_table,
-                     run_rows, select_corners, strip_subckt, timed, us, write_measured)
+                     run_jobs, run_rows, select_corners, strip_subckt, us, write_measured)
 
 CELL     = "nonoverlap_clock"
 PORTS    = ("vdd", "vss", "clk", "rst", "leak_en", "phi1", "phi1_b", "phi1e", "phi1e_b",
@@ -290,20 +288,26 @@ def stage(folder, corner, name, deck, noc, data):
 # Runs
 # ----------------------------------------------------------------------
 
-def run_gaps(corners, noc, folder, workers=None):
-    """Gap bench at every corner; returns the rows of measured.csv and the run times."""
+def run_corners(bench, data, corners, noc, folder, workers=None):
+    """One testbench of the clock generator at every corner, each in its own run folder.
+
+    Returns (corner, run folder, log, seconds) of each run.
+    """
     check_dut(noc)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = testbench(GAP_BENCH, folder)
-    jobs = [stage(folder / corner.name, corner, GAP_BENCH, deck, noc, GAP_DATA)
-            for corner in corners]
-    workers = workers or min(len(jobs), len(os.sched_getaffinity(0))) or 1
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(timed, jobs))
+    deck = testbench(bench, folder)
+    jobs = [stage(folder / corner.name, corner, bench, deck, noc, data) for corner in corners]
+    done = run_jobs(jobs, workers)
+    return [(corner, run_folder, log, seconds)
+            for corner, (_, run_folder, _), (log, seconds) in zip(corners, jobs, done)]
 
+
+def run_gaps(corners, noc, folder, workers=None):
+    """Gap bench at every corner; returns the rows of measured.csv and the run times."""
     rows, times = [], []
-    for corner, (_, run_folder, _), (log, seconds) in zip(corners, jobs, done):
+    for corner, run_folder, log, seconds in run_corners(GAP_BENCH, GAP_DATA, corners, noc,
+                                                        folder, workers):
         result = read_gaps(run_folder, log, corner.vdd, 1 / corner_param(corner, "fclk"))
         rows += [("clock.gap_min_ns", corner.name, result.least_ns),
                  ("clock.gap_max_ns", corner.name, result.greatest_ns)]

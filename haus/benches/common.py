@@ -4,9 +4,11 @@
 
 import csv
 import math
+import os
 import re
 import shutil
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -163,6 +165,16 @@ def timed(job):
     start = time.monotonic()
     log = ngspice.run(deck, folder, name)
     return log, time.monotonic() - start
+
+
+def run_jobs(jobs, workers=None):
+    """Staged runs, a thread each up to workers (default: the cores this process may use).
+
+    Returns (log, seconds) of each run, in the order of jobs.
+    """
+    workers = workers or min(len(jobs), len(os.sched_getaffinity(0))) or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(timed, jobs))
 
 
 def corner_param(corner, name):

@@ -3,18 +3,16 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .. import netlist, ngspice, spec
-from .clock_bench import check_dut, stage, testbench
+from .clock_bench import run_corners
 from .common import (BenchError, corner_param, crossings, limits_path, ns, read_table, run_rows,
-                     select_corners, timed, us)
+                     select_corners, us)
 
 RESET_BENCH   = "tb_noc_reset"
 RESET_DATA    = "tb_noc_reset.txt"
@@ -353,18 +351,9 @@ def read_record(folder, log_text, vdd, period):
 
 def run_reset(corners, noc, folder, workers=None):
     """The reset bench at each corner; returns (corner, checks, run time) for each."""
-    check_dut(noc)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = testbench(RESET_BENCH, folder)
-    jobs = [stage(folder / corner.name, corner, RESET_BENCH, deck, noc, RESET_DATA)
-            for corner in corners]
-    workers = workers or len(os.sched_getaffinity(0)) or 1
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(timed, jobs))
-
     results = []
-    for corner, (_, run_folder, _), (log, seconds) in zip(corners, jobs, done):
+    for corner, run_folder, log, seconds in run_corners(RESET_BENCH, RESET_DATA, corners, noc,
+                                                        folder, workers):
         record = read_record(run_folder, log, corner.vdd, 1 / corner_param(corner, "fclk"))
         results.append((corner.name, check(record), seconds))
     return results

@@ -4,10 +4,8 @@
 
 import argparse
 import math
-import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,7 +15,8 @@ from .. import netlist, ngspice, spec
 from ..sizing import ota
 from . import common
 from .common import (ROOT, XSCHEM, BenchError, corner_param, expected_rows, limits_path,
-                     read_table, select_corners, strip_subckt, timed, write_measured)
+                     read_table, run_jobs, select_corners, strip_subckt, timed,
+                     write_measured)
 
 GAIN_MIN_DB = 60.0     # dB, default of ota.gain_min_db
 BENCH_NAMES = ("tb_ota_dc", "tb_ota_loop")
@@ -305,9 +304,7 @@ def run_benches(corners, netlists, folder, vout_min, vout_max, gain_min_db=GAIN_
         for name in benches:
             jobs.append(stage(folder / corner.name / name, corner, name, decks[name], netlists))
             keys.append((corner, name))
-    workers = workers or len(os.sched_getaffinity(0)) or 1
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(timed, jobs))
+    done = run_jobs(jobs, workers)
 
     rows, times = [], []
     for (corner, name), (_, run_folder, _), (log, seconds) in zip(keys, jobs, done):
