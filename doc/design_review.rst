@@ -71,11 +71,12 @@ not built yet names the part of the project that will build it.
        capacitance counted at vg. haus predicts the faulty variant at every corner.
      - ``tests/test_ota.py::test_sizing_keeps_its_rules`` (width and gm/ID of the pair, both
        chips) and ``test_the_quarter_variant_misses_the_settling_row_at_ss`` (the sizing from
-       the tables). ``make CHIP=membrane compare`` writes the variant's prediction at every
-       corner: with the extracted wiring of the closed sizing it is 0.232 % at ss on the first
-       chip, past the row's 0.2 %, and 0.198 % on the second, inside it (CI run of commit
-       9d4294d, doc/ota.rst, section 4), so the finding stays open for the second chip. The fault's run needs the settling bench, not
-       built yet.
+       the tables). ``make CHIP=membrane compare`` writes the variant's single-pole prediction
+       at every corner: with the extracted wiring of the closed sizing it is 0.232 % at ss on
+       the first chip and 0.198 % on the second (CI run of commit 9d4294d). The first chip's
+       nominal OTA already fails the row at ss and ff, so a variant predicted past 0.2 % shows
+       nothing yet about the fault being caught, and the finding stays open for both chips
+       (doc/ota.rst, section 4). The fault's run needs the settling bench, not built yet.
    * - 6
      - The noise row needs 113 cycles at a 0.3 ns step, which is 66 to 99 minutes on one core.
      - blocking

@@ -194,7 +194,10 @@ reset_b low, both leak gates open
 with their complements high, phi2 and phi2e low and phi1 and phi1e high, every level within
 10 % of a rail, and the cell must draw no more than 1 uA from vdd at the end. Each of the four
 cases passed at every corner on both netlists, and the current at the end was 3.4 nA to 4.4 nA
-at tt, 9.2 nA to 11.8 nA at ss and 0.80 nA to 1.06 nA at ff.
+at tt, 9.2 nA to 11.8 nA at ss and 0.80 nA to 1.06 nA at ff. The internal reset ends at the
+second rising clk edge after rst falls, whether the rest of the membrane is ready or not, so
+after power-up rst must be held until the OTA's bias has settled, or the membrane starts off
+vcm after the release.
 
 Every corner passed all 68 of its checks (56 of the reset testbench, 12 of the power-up
 cases) on both netlists. On the extraction, reset rose 1.00 ns (ff) to 1.66 ns (ss) after rst

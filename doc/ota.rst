@@ -178,20 +178,26 @@ membrane    tt       0.0003              0.0251              0.0011             
             ff       0.0000              0.0018              0.0000              0.0135
 ==========  =======  ==================  ==================  ==================  ==================
 
-Two findings stand here. The closed membrane OTA is predicted at 0.058 % at ss with its wiring,
-above the sizing's target of 0.05 % and well inside the row's 0.2 %. The closing ratio held the
-first pass's wiring, and the closed OTA has 1154 fF against the first pass's 992 fF (the
-closing run's 1104 fF of OTA and array, less the array's 111 fF). The quarter variant of the
-membrane chip is predicted at 0.232 % at ss, past the row's 0.2 %, so by this prediction its
-ota_input_quarter fault would fail spec:settling. On the 250 kHz chip it would not, because the
-variant is predicted at 0.198 %, inside the row. Design review finding 5 is therefore not
-closed for the second chip, and it stands in ``signoff/pending`` under the fault's row.
+The closed membrane OTA is predicted at 0.058 % at ss with its wiring, above the sizing's
+target of 0.05 %. The closing ratio held the first pass's wiring, and the closed OTA has
+1154 fF against the first pass's 992 fF (the closing run's 1104 fF of OTA and array, less the
+array's 111 fF).
 
-The prediction is single-pole. By reasoning on a loop of two poles (not a run), a phase margin
-of 45 to 55 degrees gives a step response whose envelope decays at about half to three
-quarters of the unity-gain frequency, so the error at the end of phase 2 may be larger than
-exp(-t/tau) says. The settling bench will measure it; architecture table 3.3 allows a factor of
-1.5 on this comparison.
+The table's single-pole figures are not borne out. The prediction leaves out the second pole
+of the OTA's loop, at the folding node. Stepped in a transistor-level integrator (the extracted
+OTA and array wired as in architecture table 1.3, with transmission-gate switches driven by the
+extracted clock generator, each step read at the end of phase 2 at 1 MHz against the same step
+at 100 kHz), the first chip's OTA rings after each phase-2 step and fails the settling row at
+ss and ff: the error at the end of phase 2 is past 0.2 % there. That run's deck is not kept in
+the repository, the second chip's OTA has not been stepped, and the membrane's settling bench,
+which will measure the row, is not built yet (pending row ``membrane*:spec:settling``).
+
+The quarter variant of the membrane chip is predicted at 0.232 % at ss, past the row's 0.2 %,
+and that of the 250 kHz chip at 0.198 %, inside it. On the first chip the nominal OTA already
+fails the row at ss and ff, so a variant predicted past 0.2 % shows nothing yet about the
+ota_input_quarter fault being caught; on the second chip the variant's figure is a single-pole
+prediction too. Design review finding 5 is therefore open for both chips, and it stands in
+``signoff/pending`` under the fault's row.
 
 5 Findings of the sizing
 ========================

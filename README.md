@@ -31,7 +31,10 @@ figures and checks to `build/signoff/NAME/report.json` (NAME is `membrane` or
 
 The verdict today is `SIGNOFF OPEN` for both chips: drc, lvs, pex and the planted faults pass
 for the array, the OTA and the clock generator, and the spec rows stay open because the
-membrane cell and its benches are not built (CI run of commit 9d4294d, section 5).
+membrane cell and its benches are not built (CI run of commit 9d4294d, section 5). The first
+chip's OTA already fails the settling row at ss and ff: stepped in a transistor-level
+integrator, its phase-2 step rings, and the error at the end of phase 2 is past 0.2 %
+(doc/ota.rst, section 4).
 
 Every cell is extracted with resistance (`parasitics = "rc"`). signoff keeps every contact
 node, which leaves tens of thousands of resistors on the OTA's vdd and vss, so the OTA's
